@@ -1,0 +1,53 @@
+# ============================================================================
+# Makefile -- Seacross build, benches and sign-off
+# ============================================================================
+SHELL    := /bin/bash
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+PYTHON   ?= python3
+
+.PHONY: all check unit signoff pending triangle sim catchup hold clean
+
+all: check
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+check: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Single benches while designing
+# ----------------------------------------------------------------------------
+
+triangle:
+	signoff sim signoff/seacross.toml triangle --corner $(CORNER)
+
+sim:
+	signoff sim signoff/seacross.toml $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+
+catchup:
+	signoff sim signoff/seacross.toml catchup --corner slow | tee doc/records/catchup.txt
+
+hold:
+	signoff sim signoff/seacross.toml hold --corner fast | tee doc/records/hold.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# ============================================================================
+# events.py -- event counts and injected steps of a converter run
+# ============================================================================
+"""Reads the waveform and meta files that a converter bench writes and prints
+its figures as "name = value" lines.
+
+The waveform file holds the columns time, xdiff (sensor input, volts), xnode
+(X_P - X_N, volts), ev_up and ev_dn. The meta file holds "name value" lines.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+LSB = 0.010
+THRESHOLD = 0.5
+GUARD = 5e-9
+
+
+class BadRecord(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_waveform(path):
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    wanted = ["time", "xdiff", "xnode", "ev_up", "ev_dn"]
+    if [name.lower() for name in names[:5]] != wanted:
+        raise BadRecord(f"{path}: columns {names[:5]}, expected {wanted}")
+    columns = {name: [] for name in wanted}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise BadRecord(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
+        try:
+            values = [float(word) for word in words[:5]]
+        except ValueError:
+            raise BadRecord(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(map(math.isfinite, values)):
+            raise BadRecord(f"{path}:{number}: not finite: {line.strip()}")
+        for name, value in zip(wanted, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise BadRecord(f"{path}: fewer than two samples")
+    if any(later <= earlier for earlier, later in zip(columns["time"], columns["time"][1:])):
+        raise BadRecord(f"{path}: time does not increase")
+    return columns
+
+
+def read_meta(path, needed):
+    meta = {}
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            meta[words[0]] = float(words[1])
+        except (IndexError, ValueError):
+            raise BadRecord(f"{path}:{number}: expected 'name value': {line.strip()}") from None
+    if missing := [name for name in needed if name not in meta]:
+        raise BadRecord(f"{path}: missing {', '.join(missing)}")
+    return meta
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossings(time, values, level=THRESHOLD):
+    """Rising and falling crossing times of a level, linearly interpolated."""
+    rising, falling = [], []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level) == (after < level):
+            continue
+        moment = time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+        (rising if after >= level else falling).append(moment)
+    return rising, falling
+
+
+def sample(time, values, moment):
+    """Value at a moment, linearly interpolated, by bisection."""
+    if not time[0] <= moment <= time[-1]:
+        raise BadRecord(f"sample at {moment:g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (moment - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def pulses(time, values):
+    """(start, end) of each pulse above the threshold; one still high at the end is an error."""
+    rising, falling = crossings(time, values)
+    if values[0] >= THRESHOLD:
+        raise BadRecord("a strobe is high at the start of the record")
+    if len(falling) != len(rising):
+        raise BadRecord("a strobe is still high at the end of the record")
+    return list(zip(rising, falling))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def node_gain(wave, events):
+    """Median of dX/dx over the quiet stretches between events that move the input by 2 mV or more."""
+    ratios = []
+    for (_, end), (start, _) in zip(events, events[1:]):
+        first, last = end + GUARD, start - GUARD
+        if last <= first:
+            continue
+        moved = sample(wave["time"], wave["xdiff"], last) - sample(wave["time"], wave["xdiff"], first)
+        if abs(moved) < 2e-3:
+            continue
+        ratios.append((sample(wave["time"], wave["xnode"], last) - sample(wave["time"], wave["xnode"], first)) / moved)
+    if not ratios:
+        raise BadRecord("no quiet stretch long enough to measure the node gain")
+    ratios.sort()
+    return ratios[len(ratios) // 2]
+
+
+def injected_steps(wave, events, gain):
+    """Input-referred size of each event's step, with the input's own movement taken out."""
+    steps = []
+    for start, end in events:
+        first, last = start - GUARD, end + GUARD
+        node = sample(wave["time"], wave["xnode"], last) - sample(wave["time"], wave["xnode"], first)
+        moved = sample(wave["time"], wave["xdiff"], last) - sample(wave["time"], wave["xdiff"], first)
+        steps.append(abs(node - gain * moved) / gain)
+    return steps
+
+
+def sweep_figures(wave, meta):
+    """Counts, code return and injected steps of a sweep up from start to peak and back."""
+    time = wave["time"]
+    up = [pulse for pulse in pulses(time, wave["ev_up"]) if pulse[0] >= meta["start"]]
+    down = [pulse for pulse in pulses(time, wave["ev_dn"]) if pulse[0] >= meta["start"]]
+    events = sorted(up + down)
+    if not events:
+        raise BadRecord("no event after the start of the triangle")
+    gain = node_gain(wave, events)
+    steps = injected_steps(wave, events, gain)
+    mean_step = sum(steps) / len(steps)
+    return {
+        "inc_events": sum(start < meta["peak"] for start, _ in up),
+        "code_span": sum(start < meta["peak"] for start, _ in up),
+        "dec_events": sum(start >= meta["peak"] for start, _ in down),
+        "code_return": len(up) - len(down),
+        "step_spread_lsb": (max(steps) - min(steps)) / LSB,
+        "mean_step_mv": mean_step * 1e3,
+        "window_steps": meta["window"] / mean_step,
+        "node_gain": gain,
+    }
+
+
+def count_figures(wave, meta):
+    """Events of either direction that start between start and end."""
+    time = wave["time"]
+    starts = [start for column in ("ev_up", "ev_dn") for start, _ in pulses(time, wave[column])]
+    if time[-1] < meta["end"]:
+        raise BadRecord(f"the record ends at {time[-1]:g} s, before the counting window ends at {meta['end']:g} s")
+    return {"events": sum(meta["start"] <= start < meta["end"] for start in starts)}
+
+
+def startup_figures(wave, meta):
+    """Events after RESET_N rises: those that bring the nodes into a window, then any later one."""
+    time = wave["time"]
+    if time[-1] < meta["end"]:
+        raise BadRecord(f"the record ends at {time[-1]:g} s, before the quiet window ends at {meta['end']:g} s")
+    up = [start for start, _ in pulses(time, wave["ev_up"])]
+    down = [start for start, _ in pulses(time, wave["ev_dn"])]
+    return {
+        "startup_dec_events": sum(meta["release"] <= start < meta["quiet"] for start in down),
+        "startup_inc_events": sum(meta["release"] <= start < meta["quiet"] for start in up),
+        "late_events": sum(meta["quiet"] <= start < meta["end"] for start in up + down),
+    }
+
+
+KINDS = {
+    "sweep": (sweep_figures, ["start", "peak", "window"]),
+    "count": (count_figures, ["start", "end"]),
+    "startup": (startup_figures, ["release", "quiet", "end"]),
+}
+
+
+def main(arguments):
+    if len(arguments) != 3 or arguments[0] not in KINDS:
+        print("usage: events.py sweep|count|startup WAVEFORM META", file=sys.stderr)
+        return 2
+    measure, needed = KINDS[arguments[0]]
+    try:
+        wave = read_waveform(arguments[1])
+        meta = read_meta(arguments[2], needed)
+        figures = measure(wave, meta)
+    except (OSError, BadRecord) as error:
+        print(f"events.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

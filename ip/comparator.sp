@@ -1,0 +1,87 @@
+* comparator.sp
+* ============================================================================
+* comparator.sp -- continuous-time comparator for node X
+* ============================================================================
+* Performance, schematic, comparator testbench with the bias cell (delay at
+* 10 mV overdrive, trip on a 9 mV/us ramp, systematic offset, VDD current at
+* rest 4 mV below the threshold, gate current into INP, net kickback of a
+* toggle and a reset pulse on a floating 1 pF node)
+*   corner   delay_ns   ramp_ns   offset_mv   supply_ua   inp_pa   kick_aC
+*   tt       44.0       106.2     +0.004      2.71        -5.7     -0.3
+*   slow     57.1       155.4     -0.020      1.62        -1.7     +0.3
+*   fast     39.0        82.0     +0.010      5.68        -26.5    -0.5
+* INP capacitance is 59 to 72 fF. OUT falls within 1 ns of RST and rises
+* 18 to 35 ns after RST falls with INP 10 mV above the threshold. Pair
+* testbench, tt, 30 mismatch samples: sigma of the threshold difference is
+* 1.69 mV. The ramp trip misses its 80 ns (tt) and 120 ns (slow) budget, and
+* the gate current at fast is well above the leakage budget of node X.
+
+.subckt comparator INP INM OUT RST VBP VBN VDD VSS
+* VBN is not used. The later stages take their current from the replica so
+* that their trip points follow the mirror.
+
+* tail
+xtail   tail    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=4u    ng=1 m=11 $ 11 bias units, 2.2 uA
+
+* input pair
+* The pair shares the n-well of the tail device at VDD. With the well on the
+* common source, every converter run in ngspice stopped with a time step too
+* small at V_REF while the comparators were held in reset.
+xinp    mirror  INP     tail    VDD  sg13_lv_pmos w=24u   l=1.12u ng=4      $ 27 um2 for matching, W/L 21 for weak inversion
+xinm    stage1  INM     tail    VDD  sg13_lv_pmos w=24u   l=1.12u ng=4      $ same as xinp
+
+* mirror load
+xdiode  mirror  mirror  VSS     VSS  sg13_lv_nmos w=2u    l=9u    ng=1      $ 18 um2, gm/Id near 10 so its offset share stays small
+xcopy   stage1  mirror  VSS     VSS  sg13_lv_nmos w=2u    l=9u    ng=1      $ same as xdiode
+
+* gain limit
+* xgain holds the first stage near a gain of 15. The lower gain shortens the
+* lag on a slow ramp and the swing on a step. It carries no current at the
+* trip point, where stage1 equals mirror.
+xgain   stage1  VDD     mirror  VSS  sg13_lv_nmos w=0.15u l=40u   ng=1      $ about 1.2 MOhm in triode
+
+* replica
+* xrepn sees the mirror voltage and xrepp turns its current into the replica
+* voltage. The second stage then balances where stage1 equals mirror, and the
+* third stage trips where stage2 equals replica, at every corner.
+xrepn   replica mirror  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ weak inversion at the mirror voltage
+xrepp   replica replica VDD     VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1      $ long enough for a close current ratio
+
+* second stage
+xdrva1  stage2  stage1  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ copy of xrepn
+xdrva2  stage2  stage1  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ copy of xrepn
+xloada  stage2  replica VDD     VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1 m=2  $ two copies of xrepp
+
+* third stage
+xdrvb   stage3  stage2  VDD     VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1      $ copy of xrepp
+xloadb  stage3  mirror  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ copy of xrepn
+
+* output inverters
+xinv1n  out_b   stage3  VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum, light load on stage3
+xinv1p  out_b   stage3  VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1      $ twice xinv1n for a mid-rail trip
+xinv2n  OUT     out_b   VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1      $ drives the decoder input
+xinv2p  OUT     out_b   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1      $ twice xinv2n
+
+* reset
+* RST holds stage1 on mirror, at the balance point, rather than at VSS, and
+* forces stage2 high and stage3 low. Both mirror devices then carry half the
+* tail current whatever INP does, so mirror stays near its trip-point voltage
+* and node X sees little step through the input pair. After RST falls the
+* first stage resolves afresh from balance.
+xrstn   rst_b   RST     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum inverter for rst_b
+xrstp   rst_b   RST     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1      $ minimum inverter for rst_b
+xshort  stage1  RST     mirror  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum, little channel charge into mirror
+xclr2   stage2  rst_b   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1      $ stronger than xdrva1 and xdrva2 together
+xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pulls stage3 low in a few ns
+
+* wire estimates
+cw_tail    tail    VSS  5f
+cw_mirror  mirror  VSS  5f
+cw_stage1  stage1  VSS  5f
+cw_replica replica VSS  5f
+cw_stage2  stage2  VSS  5f
+cw_stage3  stage3  VSS  5f
+cw_out_b   out_b   VSS  5f
+cw_rst_b   rst_b   VSS  5f
+
+.ends comparator
