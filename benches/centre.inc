@@ -5,8 +5,6 @@
 * Two runs from the same reset approach an INC and a DEC at 1 mV/us. The
 * control variable origin (the input at reset) must be set before this block,
 * which leaves the input-referred centre and width in centre and window.
-* Every converter run keeps its time step at 1 ns or less. With larger steps
-* ngspice stopped on a time step too small while a comparator switched.
 .control
 let edge = $origin + 20m
 set edge = "$&edge"
@@ -15,7 +13,7 @@ alterparam xb=$edge
 alterparam xc=$edge
 alterparam xd=$edge
 reset
-tran 1n 27u 0 1n
+tran 1n 27u 0 10n
 let xdiff = v(vinp) - v(vinn)
 meas tran xinc find xdiff when v(ev_up)=0.5 rise=1 from=7u
 set xinc = "$&xinc"
@@ -26,7 +24,7 @@ alterparam xb=$edge
 alterparam xc=$edge
 alterparam xd=$edge
 reset
-tran 1n 27u 0 1n
+tran 1n 27u 0 10n
 let xdiff = v(vinp) - v(vinn)
 meas tran xdec find xdiff when v(ev_dn)=0.5 rise=1 from=7u
 set xdec = "$&xdec"

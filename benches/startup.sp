@@ -12,7 +12,8 @@ startup testbench
 * converter released 30 us after the ramp, sensor held at zero
 .param trel={tramp+30e-6}
 * Time steps of at most about 1 ns once RESET_N rises, from the edges of this
-* source. With larger steps ngspice can stop while a comparator switches.
+* source. With the 1 ms ramp's long steps ngspice stopped while a comparator
+* switched.
 vguard guard  0        PULSE(0 1m {trel} 0.5n 0.5n 0.5n 2n)
 rguard guard  0        1meg
 vsp    sensp  0        {vcm}

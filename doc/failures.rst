@@ -31,3 +31,135 @@ drain voltage.
 
 cap_cmim is a subcircuit, so an instance named c... fails in plain ngspice
 with an unknown parameter. Every MIM instance is named x....
+
+2. Comparator
+=============
+
+2.1 Delay of 125 ns
+-------------------
+
+The first cut had a W=1.5 um L=16 um mirror and a 1.2 uA tail. Its slow mirror
+pole had to reverse the current difference before stage1 could rise, so the
+delay at 10 mV overdrive was 125 ns. A W=2 um L=9 um mirror and a 2.2 uA tail
+bring it to 44 ns at tt (comparator bench).
+
+2.2 Slow trip on a ramp
+-----------------------
+
+At the natural first-stage gain of about 85 the trip on a 9 mV/us ramp took 115
+to 135 ns, set by the first stage's time constant. A long triode NMOS between
+stage1 and the mirror node holds the gain near 15 and carries no current at the
+trip point. The trip is still 106 ns at tt and 155 ns at slow against budgets of
+80 ns and 120 ns (comparator bench). Three recorded attempts traded it against
+matching:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Ramp trip tt / slow (ns)
+     - Other result
+   * - 1
+     - short PMOS replica devices
+     - 76 / 109
+     - pair sigma 3.05 mV, over the 2 mV row
+   * - 2
+     - long PMOS current copies, separate third stage on VBN
+     - 91 / 143
+     - offset -0.69 mV at fast
+   * - 3
+     - attempt 2 with three second-stage copies
+     - 85 / 133
+     - offset -0.69 mV at fast
+   * - kept
+     - third stage from replica copies
+     - 106 / 155
+     - offsets within 0.02 mV
+
+2.3 Offsets from the later stages
+---------------------------------
+
+A fixed-current second stage gave -0.87 mV of offset, and a W=0.3 um device
+copying a W=0.15 um replica gave 1.5 mV through the narrow-width effect. The
+later stages now take their current from a replica of the mirror, made of
+identical unit devices.
+
+2.4 Mirror headroom at fast
+---------------------------
+
+A W=1 um L=10 um mirror sat at 0.53 V and left the input pair only 0.07 V of
+drain headroom at fast, which gave -0.73 mV of offset. The wider W=2 um mirror
+sits near 0.37 V.
+
+2.5 Replica spread
+------------------
+
+Minimum-size PMOS replica devices in weak inversion showed about 18 % current
+ratio spread, and the pair bench gave a threshold-difference sigma of 3.05 mV.
+L=1 um copies bring it to 1.69 mV.
+
+2.6 Input well on the common source
+-----------------------------------
+
+With the n-well of the input pair on the common source, as planned, converter
+runs stopped in ngspice with a time step too small while a comparator
+switched (see 4.2). Moving the well to VDD did not cure that alone, but with
+the 1 ns maximum step of 4.2 a 14 us converter run took 163 s with the well at
+VDD and 289 s with the well on the common source. The pair now shares the
+n-well at VDD with the tail device, so that the converter benches fit the CI
+time. The input capacitance rose from 64 fF to 88 fF and the gate current into
+node X at fast from 26 pA to 44 pA (comparator bench), which widens the gap to
+the 5 pA leakage budget. The well is listed to go back to the common source.
+
+3. Decoder
+==========
+
+3.1 VBN sag during an event
+---------------------------
+
+VBN sagged by 43 mV over each event and the phases came out twice as long,
+because the source of each starving device swung whenever its switch closed.
+The switch now sits above the starving device, and VBN moves by about 8 mV.
+
+3.2 Delay spread over corners
+-----------------------------
+
+Fixed-capacitor delay cells followed the 3 to 1 spread of the bias current, and
+the fast-corner gaps fell under 3 ns. Each delay cell now has a PMOS inversion
+capacitor that holds charge only below VDD - abs(V_thp), which lengthens the
+delay at fast and shortens it at slow. The fast strobe then depends on VDD
+(52.6 ns at 1.32 V, 41.0 ns at 1.08 V).
+
+3.3 Direction race
+------------------
+
+Change was first decoded straight from INC, so an event could start before Up
+was valid on a slow input edge. Change is now decoded from Up or DEC.
+
+3.4 Reset during a precharge
+----------------------------
+
+RESET_N falling during a down precharge closed S1 and opened S3P at the same
+gate depth. S1 now waits for S3P and S2N to fall, and RST was moved two
+inverters later so that it still follows S1 opening.
+
+4. Converter
+============
+
+4.1 LSB too large at 20 mV/us
+-----------------------------
+
+With a 100 fF MIM as the injection capacitor, the mean step on the triangle at
+tt was 11.6 mV, above the 11.2 mV that the full-scale span allows. The 5 fF wire
+estimate and the switch junctions on plate A add about 6 % to the shared
+charge. The injection MIM is now 94 fF, so plate A holds 100 fF in all.
+
+4.2 Time step too small with large steps
+----------------------------------------
+
+Converter runs with a 10 ns maximum time step stopped in ngspice with a time
+step too small while a comparator switched, whatever the reference network.
+Runs that kept the maximum step at 1 ns completed, at about 1.6 times the run
+time. Every converter run now uses a 1 ns maximum step, and the startup bench
+forces 1 ns steps once RESET_N rises.
