@@ -44,10 +44,12 @@ sim:
 # ----------------------------------------------------------------------------
 
 catchup:
-	signoff sim signoff/seacross.toml catchup --corner slow | tee doc/records/catchup.txt
+	mkdir -p doc/records
+	set -o pipefail; signoff sim signoff/seacross.toml catchup --corner slow | tee doc/records/catchup.txt
 
 hold:
-	signoff sim signoff/seacross.toml hold --corner fast | tee doc/records/hold.txt
+	mkdir -p doc/records
+	set -o pipefail; signoff sim signoff/seacross.toml hold --corner fast | tee doc/records/hold.txt
 
 clean:
 	rm -rf build

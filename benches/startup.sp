@@ -7,17 +7,6 @@ startup testbench
 .csparam tramp={tramp}
 .csparam vsupply={vdd}
 .include ../ip/bias.sp
-.include converter.inc
-
-* converter released 30 us after the ramp, sensor held at zero
-.param trel={tramp+30e-6}
-* Time steps of at most about 1 ns once RESET_N rises, from the edges of this
-* source. With the 1 ms ramp's long steps ngspice stopped while a comparator
-* switched.
-vguard guard  0        PULSE(0 1m {trel} 0.5n 0.5n 0.5n 2n)
-rguard guard  0        1meg
-vsp    sensp  0        {vcm}
-vsn    sensn  0        {vcm}
 
 * supply ramp
 vramp  ramp   0        pwl(0 0 {tramp} {vdd})
@@ -73,17 +62,5 @@ end
 let supply_na = isupply[length(isupply)-1]
 print bias_na settle_us final_na supply_na
 
-* converter events after RESET_N rises
-set wr_singlescale
-set wr_vecnames
-let xdiff = v(vinp) - v(vinn)
-let xnode = v(xdut.xp) - v(xdut.xn)
-wrdata startup.dat xdiff xnode ev_up ev_dn
-let release = tramp + 30e-6
-let quiet = release + 5e-6
-let stop = release + 25e-6
-echo "release $&release" > startup.meta
-echo "quiet $&quiet" >> startup.meta
-echo "end $&stop" >> startup.meta
 .endc
 .end

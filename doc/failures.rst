@@ -155,11 +155,44 @@ tt was 11.6 mV, above the 11.2 mV that the full-scale span allows. The 5 fF wire
 estimate and the switch junctions on plate A add about 6 % to the shared
 charge. The injection MIM is now 94 fF, so plate A holds 100 fF in all.
 
-4.2 Time step too small with large steps
-----------------------------------------
+4.2 Time step too small in converter runs
+------------------------------------------
 
-Converter runs with a 10 ns maximum time step stopped in ngspice with a time
-step too small while a comparator switched, whatever the reference network.
-Runs that kept the maximum step at 1 ns completed, at about 1.6 times the run
-time. Every converter run now uses a 1 ns maximum step, and the startup bench
-forces 1 ns steps once RESET_N rises.
+Converter runs stopped in ngspice with a time step too small, mostly while a
+comparator's third stage swung through the output inverter's threshold. The
+node named in the message was always the first free node of the deck (V_REF,
+then V_H or RESET_N once V_REF was tied to its source), so it did not point at
+the cause. The stops were repeatable for a given deck and options. The
+following were tried on a 14 us run that stopped at 8.6 us, and on whole
+benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - 2 pF on each reference, 1 ohm or 10 kOhm source, reference tied to its source
+     - stops, same place
+   * - trapezoidal integration
+     - point-to-point ringing, then stops
+   * - reltol 1e-3, vntol 1e-5, abstol 1e-10 or 1e-11, gmin 1e-10 or 1e-15, KLU, pivrel, maxord 2
+     - stops, earlier or at the same place
+   * - rshunt 1e9
+     - completes, but 1 nS from node X to ground drains 0.35 nA, which the converter cannot tolerate
+   * - rshunt 1e11 to 1e13
+     - stops
+   * - ideal resistors in the bias, linear capacitors in the decoder's delay cells, a wider output inverter
+     - stops, same place (diagnosis only)
+   * - input-pair well at VDD
+     - completes that run in 163 s, but whole benches still stopped
+   * - 1 ns maximum step
+     - completes that run, but the triangle stopped at every corner and the full-scale sweep at 16 us
+   * - reltol 1e-5, or trtol 1, or maxord 1
+     - completes that run at 2 to 10 times the run time
+   * - abstol 1e-13 with chgtol 1e-16 and itl4 100
+     - completes that run and a whole triangle at tt, about 20 minutes a corner
+
+The sign-off configuration now uses reltol 1e-4, Gear integration, itl4 100,
+abstol 1e-13 and chgtol 1e-16. The cause is not found. At these tolerances the
+full-scale sweep cannot finish within its 30-minute bench limit, and it stays
+on the pending list.
