@@ -79,7 +79,104 @@ error against V_REF moves the window by 4 mV per mV.
 The table gives each measured figure with its limit, the corners and the run
 that made it.
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt / slow / fast
+     - Source
+     - Run
+   * - INC and DEC events on the 24-level triangle
+     - 24 and 24
+     - 24, 24 / not measured / 24, 24
+     - schematic
+     - triangle, CI of 9e18405
+   * - code return after the triangle
+     - 0
+     - 0 / not measured / 0
+     - schematic
+     - triangle, CI of 9e18405
+   * - injected step spread
+     - 0.2 LSB
+     - 0.0055 / not measured / 0.0061 LSB
+     - schematic
+     - triangle, CI of 9e18405
+   * - mean step at 20 mV/us
+     - 10.0 to 11.2 mV
+     - 10.95 / not measured / 10.91 mV
+     - schematic
+     - triangle, CI of 9e18405
+   * - window of X_P - X_N
+     - 1 to 2 steps
+     - 1.64 / not measured / 1.42 steps
+     - schematic
+     - triangle, CI of 9e18405
+   * - node gain g
+     -
+     - 0.82 / not measured / 0.80
+     - schematic
+     - triangle, CI of 9e18405
+   * - comparator delay at 10 mV overdrive
+     - 80 ns
+     - 44.5 / 57.8 / 39.7 ns
+     - schematic
+     - comparator, CI of 9e18405
+   * - comparator trip on a 9 mV/us ramp
+     - 80 ns (tt), 120 ns
+     - 105.8 / 155.2 / 81.6 ns
+     - schematic
+     - comparator, CI of 9e18405
+   * - comparator systematic offset
+     - 0.3 mV
+     - 0.004 / -0.021 / 0.010 mV
+     - schematic
+     - comparator, CI of 9e18405
+   * - gate current out of INP into node X
+     - 5 pA (plan)
+     - 8.4 / 2.2 / 44.2 pA
+     - schematic
+     - comparator, CI of 9e18405
+   * - threshold-difference sigma, 30 samples
+     - 2 mV
+     - 1.66 mV (tt)
+     - schematic
+     - pair, CI of 9e18405
+   * - events in 20 us of 25 MHz, 30 mV VDD ripple
+     - 0
+     - 0 / 0 / 0
+     - schematic
+     - ripple, CI of 9e18405
+   * - static power, core alone
+     - 15 uW
+     - 6.99 uW (tt)
+     - schematic
+     - idle, CI of 9e18405
+   * - bias current 20 us after a 1 us or 1 ms ramp
+     - 100 nA
+     - 203.6 / 133.7 / 393.5 nA
+     - schematic
+     - startup, signoff sim at ae4e16f
+   * - start-up DEC events, then events for 20 us
+     - at least 1, then 0
+     - 7, 0 / 7, 0 / 7, 0
+     - schematic
+     - release, signoff sim at ae4e16f
+
+The triangle run at slow stopped in ngspice with a time step too small, so
+its figures are missing. The full-scale sweep did not finish within its
+30-minute limit. Both stand open in the sign-off.
+
+The plot below shows the triangle at tt from the same CI run, drawn by
+doc/plots/triangle_plot.py. The code includes the seven start-up DEC events
+after RESET_N rises at 4 us. The spikes on the input and on X_P - X_N at each
+event are real. When S1 closes, node X is light at high frequency, because
+the bottom plates see the sensor only through 10 kOhm, so both X and the input
+pins jump toward the plate level and settle with a 10 ns time constant while
+the comparators are still held reset.
+
+.. image:: plots/triangle_tt.png
+
 
 5. Blocks
 =========

@@ -26,7 +26,36 @@ estimated wire and plate loads), none is extracted, and none comes from the
 model, which does not exist yet. Rows not met or not built stand in
 signoff/pending.
 
-RESULTS_TABLE
+The runs are the clean-clone CI run of commit 9e18405 (CI) and, for the bias
+start-up and release benches, `signoff sim` at every corner at commit ae4e16f
+(sim). Three figures in one cell are tt / slow / fast.
+
+| row | limit | figure | corners | bench | run |
+|---|---|---|---|---|---|
+| triangle INC / DEC events | 24 / 24 | 24 / 24 at tt and fast, slow stopped in ngspice | every | triangle | CI |
+| triangle code return | 0 | 0 at tt and fast, slow stopped in ngspice | every | triangle | CI |
+| injected step spread | at most 0.2 LSB | 0.0055 / stopped / 0.0061 LSB | every | triangle | CI |
+| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.95 / stopped / 10.91 mV | every | triangle | CI |
+| window in steps (project) | 1 to 2 | 1.64 / stopped / 1.42 | every | triangle | CI |
+| full-scale code return and span | 0, 132 to 148 | not measured, the run exceeds 30 minutes | tt | fullscale | CI |
+| comparator delay at 10 mV overdrive | at most 80 ns | 44.5 / 57.8 / 39.7 ns | every | comparator | CI |
+| threshold-difference sigma | at most 2 mV | 1.66 mV over 30 samples | tt | pair | CI |
+| events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every | ripple | CI |
+| static power, core alone | at most 15 uW | 6.99 uW | tt | idle | CI |
+| bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | sim |
+| bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | sim |
+| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every | release | sim |
+| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every | release | sim |
+| comparator offset (project) | within 0.3 mV | 0.004 / -0.021 / 0.010 mV | every | comparator | CI |
+| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 105.8 / 155.2 / 81.6 ns, not met | every | comparator | CI |
+| decoder gaps (project) | at least 3 ns | 6.0 / 8.3 / 4.7 ns and 6.4 / 8.3 / 5.1 ns | every | decoder | CI |
+| decoder strobe (project) | 40 to 100 ns | 64.5 / 72.7 / 52.6 ns | every | decoder | CI |
+| SNDR, model agreement, logic, flow | | not built | | | |
+
+The static power covers the converter core alone, because the counter and
+timer logic does not exist yet. The planted fault (tests/faults/no_gap2.patch,
+S1 closing without the second non-overlap gap) is caught by the decoder gap
+row in the CI run.
 
 ## Sign-off
 
@@ -71,4 +100,17 @@ doc/records/.
 Wall times of one run at one corner on this machine, from the sign-off run
 named in the results table.
 
-BENCH_TIMES
+| bench | wall time |
+|---|---|
+| triangle | 28 min at tt, 26 min at fast (stopped after 8 min at slow) |
+| fullscale | stopped at the 30-minute limit |
+| ripple | 11 to 12 min |
+| idle | 7 min |
+| release | about 8 min |
+| decoder | 3 min |
+| comparator | 45 s |
+| pair | 6 s a sample, 30 samples |
+| startup | a few seconds |
+
+The whole CI run took 62 minutes on 8 cores, over the 45 minutes planned,
+because the converter runs need tight ngspice tolerances.
