@@ -189,28 +189,7 @@ def startup_figures(wave, meta):
     }
 
 
-def segment_figures(wave, meta):
-    """INC and DEC events in each numbered segment: meta holds segN_start and segN_end."""
-    time = wave["time"]
-    up = [start for start, _ in pulses(time, wave["ev_up"])]
-    down = [start for start, _ in pulses(time, wave["ev_dn"])]
-    numbers = sorted({int(name[3:].split("_")[0]) for name in meta if name.startswith("seg")})
-    if not numbers:
-        raise BadRecord("the meta file names no segment")
-    figures = {}
-    for number in numbers:
-        first, last = meta.get(f"seg{number}_start"), meta.get(f"seg{number}_end")
-        if first is None or last is None:
-            raise BadRecord(f"segment {number} lacks its start or end")
-        if time[-1] < last:
-            raise BadRecord(f"the record ends before segment {number}")
-        figures[f"seg{number}_inc"] = sum(first <= start < last for start in up)
-        figures[f"seg{number}_dec"] = sum(first <= start < last for start in down)
-    return figures
-
-
 KINDS = {
-    "segments": (segment_figures, []),
     "sweep": (sweep_figures, ["start", "peak", "window"]),
     "count": (count_figures, ["start", "end"]),
     "startup": (startup_figures, ["release", "quiet", "end"]),
@@ -219,7 +198,7 @@ KINDS = {
 
 def main(arguments):
     if len(arguments) != 3 or arguments[0] not in KINDS:
-        print("usage: events.py sweep|count|startup|segments WAVEFORM META", file=sys.stderr)
+        print("usage: events.py sweep|count|startup WAVEFORM META", file=sys.stderr)
         return 2
     measure, needed = KINDS[arguments[0]]
     try:

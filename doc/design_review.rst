@@ -44,7 +44,7 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Serious
      - The reset also holds both comparators reset, so release gives a fresh
        edge.
-     - startup bench with RESET_N release, every corner.
+     - release bench (start-up DEC events, then none for 20 us), every corner.
    * - R4
      - An 8-bit code saturated on a full-scale swing from an arbitrary reset
        point.

@@ -104,9 +104,9 @@ L=1 um copies bring it to 1.69 mV.
 
 With the n-well of the input pair on the common source, as planned, converter
 runs stopped in ngspice with a time step too small while a comparator
-switched (see 4.2). Moving the well to VDD did not cure that alone, but with
-the 1 ns maximum step of 4.2 a 14 us converter run took 163 s with the well at
-VDD and 289 s with the well on the common source. The pair now shares the
+switched (see 4.2). Moving the well to VDD did not cure that alone, but with a
+1 ns maximum step a 14 us converter run took 163 s with the well at VDD and
+289 s with the well on the common source. The pair now shares the
 n-well at VDD with the tail device, so that the converter benches fit the CI
 time. The input capacitance rose from 64 fF to 88 fF and the gate current into
 node X at fast from 26 pA to 44 pA (comparator bench), which widens the gap to
@@ -196,3 +196,13 @@ The sign-off configuration now uses reltol 1e-4, Gear integration, itl4 100,
 abstol 1e-13 and chgtol 1e-16. The cause is not found. At these tolerances the
 full-scale sweep cannot finish within its 30-minute bench limit, and it stays
 on the pending list.
+
+4.3 Start-up bench with the converter attached
+----------------------------------------------
+
+The bias start-up bench first carried the whole converter, so that the 1 ms
+ramp was followed by the RESET_N release. At the converter tolerances all six
+runs passed the 30-minute limit, and at the default tolerances the runs at tt
+and slow stopped in ngspice just after the release. The start-up bench now
+holds the bias and its loads alone, and the release bench counts the start-up
+events of the whole converter after a 1 us ramp.

@@ -163,19 +163,3 @@ def test_startup_split(tmp_path):
     assert found["late_events"] == 48 - up_before
     assert 0 < up_before < 24
 
-
-def test_segments(tmp_path):
-    wave, _ = triangle_record(tmp_path, [0.0107] * 24, [0.0107] * 24)
-    record = events.read_waveform(wave)
-    ups = [s for s, _ in events.pulses(record["time"], record["ev_up"])]
-    meta = {"seg1_start": 0.0, "seg1_end": ups[2] + 1e-9, "seg2_start": ups[2] + 1e-9, "seg2_end": record["time"][-1]}
-    found = events.segment_figures(record, meta)
-    assert (found["seg1_inc"], found["seg1_dec"]) == (3, 0)
-    assert (found["seg2_inc"], found["seg2_dec"]) == (21, 24)
-
-
-def test_segment_without_end_fails(tmp_path):
-    wave, _ = triangle_record(tmp_path, [0.0107] * 24, [0.0107] * 24)
-    meta = tmp_path / "seg.meta"
-    meta.write_text("seg1_start 0\n")
-    assert events.main(["segments", str(wave), str(meta)]) == 1
