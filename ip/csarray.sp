@@ -2,12 +2,14 @@
 * ============================================================================
 * csarray.sp -- differential charge-sharing array
 * ============================================================================
-* Performance note (schematic, estimated plate and wire loads)
-*   unit capacitor        100.0 fF   cap_cmim 8.11 um x 8.11 um
+* Performance, schematic with estimated plate and wire loads, triangle
+* testbench, clean-clone CI run of commit 9e18405
+*   unit capacitor        100 fF     cap_cmim 8.11 um x 8.11 um
 *   input coupling        900 fF     nine units, input on the bottom plate
-*   injection capacitor   100 fF     one unit, plate A on the top plate
-*   node gain g           0.89       C_in over C_X with one comparator gate
-*   step fraction k       0.099      C_inj over C_X
+*   injection plate       100 fF     94 fF unit and about 6 fF of parasitics
+*   node gain g           0.82       tt, 0.80 at fast, with one comparator gate
+*   mean step             10.95 mV   input-referred at 20 mV/us, tt
+*   step spread           0.006 LSB  tt and fast
 * Every switch is the same minimum transmission gate, so the channel charge
 * that S1 leaves on node X when it closes cancels what S2 or S3 left on
 * plate A when it opened. The PMOS half is nearly off at 0.3 to 0.4 V and
