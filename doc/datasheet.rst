@@ -156,12 +156,12 @@ that made it.
      - 100 nA
      - 203.6 / 133.7 / 393.5 nA
      - schematic
-     - startup, signoff sim at ae4e16f
+     - startup, CI of ae4e16f
    * - start-up DEC events, then events for 20 us
      - at least 1, then 0
      - 7, 0 / 7, 0 / 7, 0
      - schematic
-     - release, signoff sim at ae4e16f
+     - release, CI of ae4e16f
 
 The triangle run at slow stopped in ngspice with a time step too small, so
 its figures are missing. The full-scale sweep did not finish within its

@@ -26,9 +26,9 @@ estimated wire and plate loads), none is extracted, and none comes from the
 model, which does not exist yet. Rows not met or not built stand in
 signoff/pending.
 
-The runs are the clean-clone CI run of commit 9e18405 (CI) and, for the bias
-start-up and release benches, `signoff sim` at every corner at commit ae4e16f
-(sim). Three figures in one cell are tt / slow / fast.
+The runs are the clean-clone CI runs of commit 9e18405 (CI) and of commit
+ae4e16f (CI2), which gave the same figures for every bench that both ran.
+Three figures in one cell are tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
 |---|---|---|---|---|---|
@@ -42,10 +42,10 @@ start-up and release benches, `signoff sim` at every corner at commit ae4e16f
 | threshold-difference sigma | at most 2 mV | 1.66 mV over 30 samples | tt | pair | CI |
 | events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every | ripple | CI |
 | static power, core alone | at most 15 uW | 6.99 uW | tt | idle | CI |
-| bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | sim |
-| bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | sim |
-| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every | release | sim |
-| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every | release | sim |
+| bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | CI2 |
+| bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | CI2 |
+| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every | release | CI2 |
+| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every | release | CI2 |
 | comparator offset (project) | within 0.3 mV | 0.004 / -0.021 / 0.010 mV | every | comparator | CI |
 | comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 105.8 / 155.2 / 81.6 ns, not met | every | comparator | CI |
 | decoder gaps (project) | at least 3 ns | 6.0 / 8.3 / 4.7 ns and 6.4 / 8.3 / 5.1 ns | every | decoder | CI |
@@ -112,5 +112,6 @@ named in the results table.
 | pair | 6 s a sample, 30 samples |
 | startup | a few seconds |
 
-The whole CI run took 62 minutes on 8 cores, over the 45 minutes planned,
-because the converter runs need tight ngspice tolerances.
+The whole CI run of commit ae4e16f took 37 minutes on 8 cores, most of it the
+triangle and the time-out of the full-scale sweep. The converter runs need
+tight ngspice tolerances, which make them slow.
