@@ -33,7 +33,7 @@ foreach size 15 25 35
   alterparam xd=$level
   alterparam te=15u
   reset
-  tran 1n 14u 0 10n
+  tran 1n 14u 0 0.2n
   let xdiff = v(vinp) - v(vinn)
   let xnode = v(xdut.xp) - v(xdut.xn)
   wrdata catchup$size.dat xdiff xnode ev_up ev_dn

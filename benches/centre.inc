@@ -13,7 +13,7 @@ alterparam xb=$edge
 alterparam xc=$edge
 alterparam xd=$edge
 reset
-tran 1n 27u 0 10n
+tran 1n 27u 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 meas tran xinc find xdiff when v(ev_up)=0.5 rise=1 from=7u
 set xinc = "$&xinc"
@@ -24,7 +24,7 @@ alterparam xb=$edge
 alterparam xc=$edge
 alterparam xd=$edge
 reset
-tran 1n 27u 0 10n
+tran 1n 27u 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 meas tran xdec find xdiff when v(ev_dn)=0.5 rise=1 from=7u
 set xdec = "$&xdec"

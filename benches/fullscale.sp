@@ -31,7 +31,7 @@ alterparam td=156u
 alterparam xd=$centre
 alterparam te=158u
 reset
-tran 1n 158u 0 10n
+tran 1n 158u 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
 wrdata fullscale.dat xdiff xnode ev_up ev_dn

@@ -24,7 +24,7 @@ alterparam td=10u
 alterparam xd=$centre
 alterparam te=21u
 reset
-tran 1n 20u 0 10n
+tran 1n 20u 0 0.2n
 
 * power from the supply and the three references
 let supply = -(v(vdds)*i(vdd_src) + v(refs)*i(vref_src) + v(vhs)*i(vh_src) + v(vls)*i(vl_src))

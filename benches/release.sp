@@ -13,7 +13,7 @@ vsn     sensn 0 {vcm}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 30u 0 10n
+tran 1n 30u 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
 wrdata release.dat xdiff xnode ev_up ev_dn

@@ -30,7 +30,7 @@ alterparam xd=$centre
 alterparam te=32u
 alterparam ripple=30m
 reset
-tran 1n 31u 0 10n
+tran 1n 31u 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
 wrdata ripple.dat xdiff xnode ev_up ev_dn

@@ -31,7 +31,7 @@ alterparam td=15u
 alterparam xd=$top
 alterparam te=16u
 reset
-tran 1n 14u 0 10n
+tran 1n 14u 0 0.2n
 meas tran tup2 when v(ev_up)=0.5 rise=2 from=8u
 meas tran tup8 when v(ev_up)=0.5 rise=8 from=8u
 let step20 = 20e3 * (tup8 - tup2) / 6
@@ -56,7 +56,7 @@ alterparam td=$tend
 alterparam xd=$centre
 alterparam te=$tstop
 reset
-tran 1n $tstop 0 10n
+tran 1n $tstop 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
 wrdata triangle.dat xdiff xnode ev_up ev_dn
