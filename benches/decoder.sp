@@ -103,6 +103,7 @@ let gap1_ns = 1e3
 let gap2_ns = 1e3
 let precharge_ns = 1e3
 let rst_lag_ns = 1e3
+let hold_ns = 1e3
 let k = 1
 while k le 3
   if k eq 1
@@ -124,6 +125,7 @@ while k le 3
   let t_ev_rise = -1
   let t_ev_fall = -1
   let t_rst_rise = -1
+  let t_rst_fall = -1
   if k eq 2
     meas tran t_change  when v(dec)=$&vmid   rise=1 td=$&tstart
     meas tran t_a_rise  when v(s3p)=$&vmid   rise=1 td=$&tstart
@@ -144,7 +146,8 @@ while k le 3
   meas tran t_s1_fall when v(s1)=$&vmid fall=1 td=$&tstart
   meas tran t_s1_rise when v(s1)=$&vmid rise=1 td=$&tstart
   meas tran t_rst_rise when v(rst)=$&vmid rise=1 td=$&tstart
-  let found = (t_change gt 0) & (t_s1_fall gt 0) & (t_s1_rise gt 0) & (t_a_rise gt 0) & (t_a_fall gt 0) & (t_b_rise gt 0) & (t_b_fall gt 0) & (t_ev_rise gt 0) & (t_ev_fall gt 0) & (t_rst_rise gt 0)
+  meas tran t_rst_fall when v(rst)=$&vmid fall=1 td=$&tstart
+  let found = (t_change gt 0) & (t_s1_fall gt 0) & (t_s1_rise gt 0) & (t_a_rise gt 0) & (t_a_fall gt 0) & (t_b_rise gt 0) & (t_b_fall gt 0) & (t_ev_rise gt 0) & (t_ev_fall gt 0) & (t_rst_rise gt 0) & (t_rst_fall gt 0)
   if found eq 0
     echo "decoder: event $&k incomplete"
     let loop_ns = 1e3
@@ -153,6 +156,7 @@ while k le 3
     let gap2_ns = -1
     let precharge_ns = -1
     let rst_lag_ns = -1
+    let hold_ns = -1
   else
     let loop = (t_s1_rise - t_change)*1e9
     let width = (t_ev_fall - t_ev_rise)*1e9
@@ -189,10 +193,14 @@ while k le 3
     if lag lt rst_lag_ns
       let rst_lag_ns = lag
     end
+    let hold = (t_rst_fall - t_s1_rise)*1e9
+    if hold lt hold_ns
+      let hold_ns = hold
+    end
   end
   let k = k + 1
 end
-print loop_ns event_ns gap1_ns gap2_ns precharge_ns rst_lag_ns
+print loop_ns event_ns gap1_ns gap2_ns precharge_ns rst_lag_ns hold_ns
 
 * ----------------------------------------------------------------------------
 * Events on the held input
