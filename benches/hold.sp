@@ -1,4 +1,4 @@
-hold: input held at the centre of a window for 1 ms
+hold: input held at the centre of a window for 300 us
 * hold.sp
 * ============================================================================
 * hold.sp -- node drift and events on a held input
@@ -19,33 +19,31 @@ set origin = "0"
 
 .control
 * ----------------------------------------------------------------------------
-* Hold from 10 us to 1010 us
+* Hold from 10 us to 310 us
 * ----------------------------------------------------------------------------
-* The quiet hold is run with steps of up to 20 ns, so an event inside it is
-* resolved less finely than in the other converter runs.
 alterparam tb=8u
 alterparam xb=$centre
 alterparam tc=9u
 alterparam xc=$centre
 alterparam td=10u
 alterparam xd=$centre
-alterparam te=1.1m
+alterparam te=320u
 reset
-tran 1n 1010u 0 20n
+tran 1n 310u 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
 wrdata hold.dat xdiff xnode ev_up ev_dn
 echo "start 10e-6" > hold.meta
-echo "end 1010e-6" >> hold.meta
+echo "end 310e-6" >> hold.meta
 
-* node drift over the first 100 us (V/s equals uV/us), and the current
-* that it takes on the 1.1 pF of each node
+* node drift from 10 us to 30 us, before the first event at any corner, and
+* the current that it takes on the 1.1 pF of each node
 meas tran xp_start find v(xdut.xp) at=10u
-meas tran xp_stop find v(xdut.xp) at=110u
+meas tran xp_stop find v(xdut.xp) at=30u
 meas tran xn_start find v(xdut.xn) at=10u
-meas tran xn_stop find v(xdut.xn) at=110u
-let drift_p_uv_us = (xp_stop - xp_start) / 100e-6
-let drift_n_uv_us = (xn_stop - xn_start) / 100e-6
+meas tran xn_stop find v(xdut.xn) at=30u
+let drift_p_uv_us = (xp_stop - xp_start) / 20e-6
+let drift_n_uv_us = (xn_stop - xn_start) / 20e-6
 let leak_p_pa = drift_p_uv_us * 1.1
 let leak_n_pa = drift_n_uv_us * 1.1
 print drift_p_uv_us drift_n_uv_us leak_p_pa leak_n_pa
