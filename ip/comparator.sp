@@ -50,8 +50,7 @@ xrepn   replica mirror  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ we
 xrepp   replica replica VDD     VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1      $ long enough for a close current ratio
 
 * second stage
-xdrva1  stage2  stage1  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ copy of xrepn
-xdrva2  stage2  stage1  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1      $ copy of xrepn
+xdrva   stage2  stage1  VSS     VSS  sg13_lv_nmos w=0.15u l=3u    ng=1 m=2  $ two copies of xrepn
 xloada  stage2  replica VDD     VDD  sg13_lv_pmos w=0.3u  l=1u    ng=1 m=2  $ two copies of xrepp
 
 * third stage
@@ -66,15 +65,13 @@ xinv2p  OUT     out_b   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1      $ tw
 
 * reset
 * RST holds stage1 on mirror, at the balance point, rather than at VSS, and
-* forces stage2 high and stage3 low. Both mirror devices then carry half the
-* tail current whatever INP does, so mirror stays near its trip-point voltage
-* and node X sees little step through the input pair. After RST falls the
-* first stage resolves afresh from balance.
-xrstn   rst_b   RST     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum inverter for rst_b
-xrstp   rst_b   RST     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1      $ minimum inverter for rst_b
+* pulls stage3 low. Both mirror devices then carry half the tail current
+* whatever INP does, so mirror stays near its trip-point voltage and node X
+* sees little step through the input pair. stage2 rests at its own balance
+* against xdrvb's replica current, and after RST falls the first stage
+* resolves afresh from balance.
 xshort  stage1  RST     mirror  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum, little channel charge into mirror
-xclr2   stage2  rst_b   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1      $ stronger than xdrva1 and xdrva2 together
-xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pulls stage3 low in a few ns
+xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pulls stage3 low in a few ns, far stronger than xdrvb
 
 * wire estimates
 cw_tail    tail    VSS  5f
@@ -84,6 +81,5 @@ cw_replica replica VSS  5f
 cw_stage2  stage2  VSS  5f
 cw_stage3  stage3  VSS  5f
 cw_out_b   out_b   VSS  5f
-cw_rst_b   rst_b   VSS  5f
 
 .ends comparator
