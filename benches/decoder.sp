@@ -26,7 +26,7 @@ rinc     inc_src  inc      1k
 vdec     dec_src  0        pwl(0 0 6.3u 0 6.301u {vdd} 6.315u {vdd} 6.316u 0 7u 0 7.001u {vdd} 7.015u {vdd} 7.016u 0)
 rdec     dec_src  dec      1k
 
-xdut     inc dec reset_n vbn rst s1 s1b s2p s2pb s3p s3pb s2n s2nb s3n s3nb ev_up ev_dn vdd_dec 0 decoder
+xdut     inc dec reset_n vbn rst s1 s1b pre_up pre_upb pre_dn pre_dnb ev_up ev_dn vdd_dec 0 decoder
 
 * array load, nodes held at their working levels
 vinp     inp_src  0        0.6
@@ -35,7 +35,7 @@ vinn     inn_src  0        0.6
 rinn     inn_src  inn      10k
 vh       vh       0        {vref + vstep/2}
 vl       vl       0        {vref - vstep/2}
-xarray   inp inn xp xn s1 s1b s2p s2pb s3p s3pb s2n s2nb s3n s3nb vh vl vdd 0 csarray
+xarray   inp inn xp xn s1 s1b pre_up pre_upb pre_dn pre_dnb vh vl vdd 0 csarray
 
 * both comparators on RST, inputs held 50 mV below V_REF
 vref     vref     0        {vref}
@@ -62,32 +62,24 @@ let vhigh = 0.9*vsupply
 
 let s1_min = 0
 let s1b_max = 0
-let s2p_min = 0
-let s2pb_max = 0
-let s3n_min = 0
-let s3nb_max = 0
-let s3p_max = 0
-let s3pb_min = 0
-let s2n_max = 0
-let s2nb_min = 0
+let up_min = 0
+let upb_max = 0
+let dn_max = 0
+let dnb_min = 0
 let rst_min = 0
 let evup_max = 0
 let evdn_max = 0
-meas tran s1_min   min v(s1)    from=1.5u to=5.45u
-meas tran s1b_max  max v(s1b)   from=1.5u to=5.45u
-meas tran s2p_min  min v(s2p)   from=1.5u to=5.45u
-meas tran s2pb_max max v(s2pb)  from=1.5u to=5.45u
-meas tran s3n_min  min v(s3n)   from=1.5u to=5.45u
-meas tran s3nb_max max v(s3nb)  from=1.5u to=5.45u
-meas tran s3p_max  max v(s3p)   from=1.5u to=5.45u
-meas tran s3pb_min min v(s3pb)  from=1.5u to=5.45u
-meas tran s2n_max  max v(s2n)   from=1.5u to=5.45u
-meas tran s2nb_min min v(s2nb)  from=1.5u to=5.45u
-meas tran rst_min  min v(rst)   from=1.5u to=5.45u
-meas tran evup_max max v(ev_up) from=1.5u to=5.45u
-meas tran evdn_max max v(ev_dn) from=1.5u to=5.45u
-let closed_ok = (s1_min gt vhigh) & (s2p_min gt vhigh) & (s3n_min gt vhigh) & (s1b_max lt vlow) & (s2pb_max lt vlow) & (s3nb_max lt vlow)
-let open_ok = (s3p_max lt vlow) & (s2n_max lt vlow) & (s3pb_min gt vhigh) & (s2nb_min gt vhigh)
+meas tran s1_min   min v(s1)      from=1.5u to=5.45u
+meas tran s1b_max  max v(s1b)     from=1.5u to=5.45u
+meas tran up_min   min v(pre_up)  from=1.5u to=5.45u
+meas tran upb_max  max v(pre_upb) from=1.5u to=5.45u
+meas tran dn_max   max v(pre_dn)  from=1.5u to=5.45u
+meas tran dnb_min  min v(pre_dnb) from=1.5u to=5.45u
+meas tran rst_min  min v(rst)     from=1.5u to=5.45u
+meas tran evup_max max v(ev_up)   from=1.5u to=5.45u
+meas tran evdn_max max v(ev_dn)   from=1.5u to=5.45u
+let closed_ok = (s1_min gt vhigh) & (up_min gt vhigh) & (s1b_max lt vlow) & (upb_max lt vlow)
+let open_ok = (dn_max lt vlow) & (dnb_min gt vhigh)
 let flag_ok = (rst_min gt vhigh) & (evup_max lt vlow) & (evdn_max lt vlow)
 let reset_ok = closed_ok & open_ok & flag_ok
 print reset_ok
@@ -95,7 +87,8 @@ print reset_ok
 * ----------------------------------------------------------------------------
 * Phase timing of the three events
 * ----------------------------------------------------------------------------
-* Events 1 and 3 are up (S2P, S3N), event 2 is down (S3P, S2N).
+* Events 1 and 3 are up (PRE_UP), event 2 is down (PRE_DN). Each precharge
+* line drives the switches of both halves, so its edges stand for both.
 
 let loop_ns = 0
 let event_ns = 0
@@ -118,6 +111,8 @@ while k le 3
   let t_change = -1
   let t_s1_fall = -1
   let t_s1_rise = -1
+  let t_s1b_rise = -1
+  let t_s1b_fall = -1
   let t_a_rise = -1
   let t_a_fall = -1
   let t_b_rise = -1
@@ -128,26 +123,28 @@ while k le 3
   let t_rst_fall = -1
   if k eq 2
     meas tran t_change  when v(dec)=$&vmid   rise=1 td=$&tstart
-    meas tran t_a_rise  when v(s3p)=$&vmid   rise=1 td=$&tstart
-    meas tran t_a_fall  when v(s3p)=$&vmid   fall=1 td=$&tstart
-    meas tran t_b_rise  when v(s2n)=$&vmid   rise=1 td=$&tstart
-    meas tran t_b_fall  when v(s2n)=$&vmid   fall=1 td=$&tstart
+    meas tran t_a_rise  when v(pre_dn)=$&vmid  rise=1 td=$&tstart
+    meas tran t_a_fall  when v(pre_dn)=$&vmid  fall=1 td=$&tstart
+    meas tran t_b_rise  when v(pre_dnb)=$&vmid fall=1 td=$&tstart
+    meas tran t_b_fall  when v(pre_dnb)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_rise when v(ev_dn)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_fall when v(ev_dn)=$&vmid fall=1 td=$&tstart
   else
     meas tran t_change  when v(inc)=$&vmid   rise=1 td=$&tstart
-    meas tran t_a_rise  when v(s2p)=$&vmid   rise=1 td=$&tstart
-    meas tran t_a_fall  when v(s2p)=$&vmid   fall=1 td=$&tstart
-    meas tran t_b_rise  when v(s3n)=$&vmid   rise=1 td=$&tstart
-    meas tran t_b_fall  when v(s3n)=$&vmid   fall=1 td=$&tstart
+    meas tran t_a_rise  when v(pre_up)=$&vmid  rise=1 td=$&tstart
+    meas tran t_a_fall  when v(pre_up)=$&vmid  fall=1 td=$&tstart
+    meas tran t_b_rise  when v(pre_upb)=$&vmid fall=1 td=$&tstart
+    meas tran t_b_fall  when v(pre_upb)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_rise when v(ev_up)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_fall when v(ev_up)=$&vmid fall=1 td=$&tstart
   end
   meas tran t_s1_fall when v(s1)=$&vmid fall=1 td=$&tstart
   meas tran t_s1_rise when v(s1)=$&vmid rise=1 td=$&tstart
+  meas tran t_s1b_rise when v(s1b)=$&vmid rise=1 td=$&tstart
+  meas tran t_s1b_fall when v(s1b)=$&vmid fall=1 td=$&tstart
   meas tran t_rst_rise when v(rst)=$&vmid rise=1 td=$&tstart
   meas tran t_rst_fall when v(rst)=$&vmid fall=1 td=$&tstart
-  let found = (t_change gt 0) & (t_s1_fall gt 0) & (t_s1_rise gt 0) & (t_a_rise gt 0) & (t_a_fall gt 0) & (t_b_rise gt 0) & (t_b_fall gt 0) & (t_ev_rise gt 0) & (t_ev_fall gt 0) & (t_rst_rise gt 0) & (t_rst_fall gt 0)
+  let found = (t_change gt 0) & (t_s1_fall gt 0) & (t_s1_rise gt 0) & (t_s1b_rise gt 0) & (t_s1b_fall gt 0) & (t_a_rise gt 0) & (t_a_fall gt 0) & (t_b_rise gt 0) & (t_b_fall gt 0) & (t_ev_rise gt 0) & (t_ev_fall gt 0) & (t_rst_rise gt 0) & (t_rst_fall gt 0)
   if found eq 0
     echo "decoder: event $&k incomplete"
     let loop_ns = 1e3
@@ -158,7 +155,17 @@ while k le 3
     let rst_lag_ns = -1
     let hold_ns = -1
   else
-    let loop = (t_s1_rise - t_change)*1e9
+    * S1 counts as open once both halves are off and as closed once either
+    * half conducts.
+    let s1_open = t_s1_fall
+    if t_s1b_rise gt s1_open
+      let s1_open = t_s1b_rise
+    end
+    let s1_close = t_s1_rise
+    if t_s1b_fall lt s1_close
+      let s1_close = t_s1b_fall
+    end
+    let loop = (s1_close - t_change)*1e9
     let width = (t_ev_fall - t_ev_rise)*1e9
     let first_on = t_a_rise
     if t_b_rise lt first_on
@@ -168,8 +175,8 @@ while k le 3
     if t_b_fall gt last_off
       let last_off = t_b_fall
     end
-    let gap1 = (first_on - t_s1_fall)*1e9
-    let gap2 = (t_s1_rise - last_off)*1e9
+    let gap1 = (first_on - s1_open)*1e9
+    let gap2 = (s1_close - last_off)*1e9
     let charge = (t_a_fall - t_a_rise)*1e9
     if (t_b_fall - t_b_rise)*1e9 lt charge
       let charge = (t_b_fall - t_b_rise)*1e9
@@ -193,7 +200,7 @@ while k le 3
     if lag lt rst_lag_ns
       let rst_lag_ns = lag
     end
-    let hold = (t_rst_fall - t_s1_rise)*1e9
+    let hold = (t_rst_fall - s1_close)*1e9
     if hold lt hold_ns
       let hold_ns = hold
     end
@@ -234,15 +241,15 @@ print extra_events
 * ----------------------------------------------------------------------------
 * Break-before-make over the whole run
 * ----------------------------------------------------------------------------
-* Time points with S1 closed together with a precharge switch, or S2 and S3
-* of one half closed together. S1 with S2P and S3N is also the reset state,
+* Time points with S1 closed together with a precharge line, or both
+* precharge lines closed together. S1 with PRE_UP is also the reset state,
 * so that pair counts only while a strobe is high.
 
 let s1_closed = v(s1) gt vmid
 let strobe = (v(ev_up) gt vmid) + (v(ev_dn) gt vmid)
-let s1_down = s1_closed * ((v(s3p) gt vmid) + (v(s2n) gt vmid))
-let s1_up = s1_closed * strobe * ((v(s2p) gt vmid) + (v(s3n) gt vmid))
-let halves = (v(s2p) gt vmid) * (v(s3p) gt vmid) + (v(s2n) gt vmid) * (v(s3n) gt vmid)
+let s1_down = s1_closed * (v(pre_dn) gt vmid)
+let s1_up = s1_closed * strobe * (v(pre_up) gt vmid)
+let halves = (v(pre_up) gt vmid) * (v(pre_dn) gt vmid)
 let overlap_flags = s1_down + s1_up + halves
 let overlaps = mean(overlap_flags)*length(overlap_flags)
 print overlaps

@@ -2,20 +2,13 @@
 * ============================================================================
 * csarray.sp -- differential charge-sharing array
 * ============================================================================
-* Performance, schematic with estimated plate and wire loads, triangle
-* testbench, clean-clone CI run of commit 9e18405
-*   unit capacitor        100 fF     cap_cmim 8.11 um x 8.11 um
-*   input coupling        900 fF     nine units, input on the bottom plate
-*   injection plate       100 fF     94 fF unit and about 6 fF of parasitics
-*   node gain g           0.82       tt, 0.80 at fast, with one comparator gate
-*   mean step             10.95 mV   input-referred at 20 mV/us, tt
-*   step spread           0.006 LSB  tt and fast
 * Every switch is the same minimum transmission gate, so the channel charge
 * that S1 leaves on node X when it closes cancels what S2 or S3 left on
 * plate A when it opened. The PMOS half is nearly off at 0.3 to 0.4 V and
-* mainly cancels the NMOS gate feedthrough.
+* mainly cancels the NMOS gate feedthrough. PRE_UP closes S2P and S3N,
+* PRE_DN closes S3P and S2N.
 
-.subckt csarray INP INN XP XN S1 S1B S2P S2PB S3P S3PB S2N S2NB S3N S3NB VH VL VDD VSS
+.subckt csarray INP INN XP XN S1 S1B PRE_UP PRE_UPB PRE_DN PRE_DNB VH VL VDD VSS
 
 * ----------------------------------------------------------------------------
 * P half
@@ -42,12 +35,12 @@ xs1pn XP S1  PLATEP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, low gate 
 xs1pp XP S1B PLATEP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, cancels NMOS feedthrough
 
 * S2, plate to V_L
-xs2pn PLATEP S2P  VL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs2pp PLATEP S2PB VL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs2pn PLATEP PRE_UP  VL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
+xs2pp PLATEP PRE_UPB VL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * S3, plate to V_H
-xs3pn PLATEP S3P  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs3pp PLATEP S3PB VH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs3pn PLATEP PRE_DN  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
+xs3pp PLATEP PRE_DNB VH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * ----------------------------------------------------------------------------
 * N half
@@ -72,12 +65,12 @@ xs1nn XN S1  PLATEN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, low gate 
 xs1np XN S1B PLATEN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, cancels NMOS feedthrough
 
 * S2, plate to V_L
-xs2nn PLATEN S2N  VL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs2np PLATEN S2NB VL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs2nn PLATEN PRE_DN  VL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
+xs2np PLATEN PRE_DNB VL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * S3, plate to V_H
-xs3nn PLATEN S3N  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs3np PLATEN S3NB VH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs3nn PLATEN PRE_UP  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
+xs3np PLATEN PRE_UPB VH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * ----------------------------------------------------------------------------
 * Plate and wire estimates, until extraction
@@ -94,13 +87,9 @@ cw_platen PLATEN VSS 5f
 * switch gate lines
 cw_s1    S1     VSS 5f
 cw_s1b   S1B    VSS 5f
-cw_s2p   S2P    VSS 5f
-cw_s2pb  S2PB   VSS 5f
-cw_s3p   S3P    VSS 5f
-cw_s3pb  S3PB   VSS 5f
-cw_s2n   S2N    VSS 5f
-cw_s2nb  S2NB   VSS 5f
-cw_s3n   S3N    VSS 5f
-cw_s3nb  S3NB   VSS 5f
+cw_preup  PRE_UP  VSS 5f
+cw_preupb PRE_UPB VSS 5f
+cw_predn  PRE_DN  VSS 5f
+cw_predb  PRE_DNB VSS 5f
 
 .ends csarray

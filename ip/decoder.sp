@@ -26,7 +26,7 @@ cw_sink  sink   VSS    5f
 cw_out   OUT    VSS    5f
 .ends delay_cell
 
-.subckt decoder INC DEC RESET_N VBN RST S1 S1B S2P S2PB S3P S3PB S2N S2NB S3N S3NB EV_UP EV_DN VDD VSS
+.subckt decoder INC DEC RESET_N VBN RST S1 S1B PRE_UP PRE_UPB PRE_DN PRE_DNB EV_UP EV_DN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -98,24 +98,14 @@ xpreb_pb    pre_b       charge_end_b VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13
 xpreb_na    pre_b       gap1_end    preb_mid    VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ series pair
 xpreb_nb    preb_mid    charge_end_b VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ series pair
 
-* want_up = !(pre_b + down), want_down = !(pre_b + up)
-xwantu_pa   wantu_mid   pre_b       VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ series pair
-xwantu_pb   want_up     down        wantu_mid   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ series pair
-xwantu_na   want_up     pre_b       VSS         VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum
-xwantu_nb   want_up     down        VSS         VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum
-xwantd_pa   wantd_mid   pre_b       VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ series pair
-xwantd_pb   want_down   up          wantd_mid   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ series pair
-xwantd_na   want_down   pre_b       VSS         VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum
-xwantd_nb   want_down   up          VSS         VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum
-
 * ----------------------------------------------------------------------------
 * Switch lines
 * ----------------------------------------------------------------------------
-* Each B line comes from a two-input gate and each NMOS line from an equal
-* inverter behind it, so S1 closing and S2 or S3 opening see the same edge
-* and their channel charges cancel. In reset S1, S2P and S3N are closed.
-* RESET_N reaches S3P and S2N one gate ahead of S2P and S3N, which keeps the
-* two plates' references apart when reset is asserted during a precharge.
+* S1 and the two precharge lines each drive one switch on both halves. PRE_UP
+* closes S2P and S3N, PRE_DN closes S3P and S2N. Every NMOS line falls
+* through a single 0.3 um NMOS or an equal stack, so S1 closing and a
+* precharge switch opening see the same edge and their channel charges
+* cancel. In reset S1 and PRE_UP are closed.
 
 * S1B = !(busy_b + gap2_end), open from busy until gap2 has elapsed
 xs1b_pa     s1b_mid     busy_b      VDD         VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair, twice the line PMOS
@@ -125,37 +115,29 @@ xs1b_nb     S1B         gap2_end    VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13
 xs1_p       S1          S1B         VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
 xs1_n       S1          S1B         VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
 
-* S2PB = !(want_up + reset)
-xs2pb_pa    s2pb_mid    want_up     VDD         VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair, twice the line PMOS
-xs2pb_pb    S2PB        reset       s2pb_mid    VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair
-xs2pb_na    S2PB        want_up     VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
-xs2pb_nb    S2PB        reset       VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
-xs2p_p      S2P         S2PB        VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs2p_n      S2P         S2PB        VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
+* PRE_UP = !((pre_b + down) . reset_late_b)
+* reset_late_b follows RESET_N by two gates, so PRE_UP closes one gate after
+* PRE_DN opens when reset is asserted during a down precharge.
+xrlate_p    reset_late_b reset      VDD         VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ minimum logic
+xrlate_n    reset_late_b reset      VSS         VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum logic
+xpreu_pa    preu_mid    pre_b       VDD         VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair
+xpreu_pb    PRE_UP      down        preu_mid    VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair
+xpreu_pc    PRE_UP      reset_late_b VDD        VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ reset path
+xpreu_na    PRE_UP      pre_b       preu_low    VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ with xpreu_nc, equal to the 0.3 um line NMOS
+xpreu_nb    PRE_UP      down        preu_low    VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ with xpreu_nc, equal to the 0.3 um line NMOS
+xpreu_nc    preu_low    reset_late_b VSS        VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ series with either input
+xpreub_p    PRE_UPB     PRE_UP      VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
+xpreub_n    PRE_UPB     PRE_UP      VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
 
-* S3NB = !(want_up + reset)
-xs3nb_pa    s3nb_mid    want_up     VDD         VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair, twice the line PMOS
-xs3nb_pb    S3NB        reset       s3nb_mid    VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ series pair
-xs3nb_na    S3NB        want_up     VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
-xs3nb_nb    S3NB        reset       VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
-xs3n_p      S3N         S3NB        VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs3n_n      S3N         S3NB        VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
-
-* S3PB = !(want_down . RESET_N)
-xs3pb_pa    S3PB        want_down   VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs3pb_pb    S3PB        RESET_N     VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs3pb_na    S3PB        want_down   s3pb_mid    VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ series pair, twice the line NMOS
-xs3pb_nb    s3pb_mid    RESET_N     VSS         VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ series pair
-xs3p_p      S3P         S3PB        VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs3p_n      S3P         S3PB        VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
-
-* S2NB = !(want_down . RESET_N)
-xs2nb_pa    S2NB        want_down   VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs2nb_pb    S2NB        RESET_N     VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs2nb_na    S2NB        want_down   s2nb_mid    VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ series pair, twice the line NMOS
-xs2nb_nb    s2nb_mid    RESET_N     VSS         VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ series pair
-xs2n_p      S2N         S2NB        VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
-xs2n_n      S2N         S2NB        VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
+* PRE_DN = !(pre_b + up + reset)
+xpred_pa    pred_mid1   pre_b       VDD         VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ stack of three
+xpred_pb    pred_mid2   up          pred_mid1   VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ stack of three
+xpred_pc    PRE_DN      reset       pred_mid2   VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ stack of three
+xpred_na    PRE_DN      pre_b       VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
+xpred_nb    PRE_DN      up          VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
+xpred_nc    PRE_DN      reset       VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
+xpredb_p    PRE_DNB     PRE_DN      VDD         VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ line driver
+xpredb_n    PRE_DNB     PRE_DN      VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ line driver
 
 * ----------------------------------------------------------------------------
 * Comparator reset and strobes
@@ -204,15 +186,12 @@ cw_busyb_mid     busyb_mid     VSS 5f
 cw_charge_end_b  charge_end_b  VSS 5f
 cw_pre_b         pre_b         VSS 5f
 cw_preb_mid      preb_mid      VSS 5f
-cw_wantu_mid     wantu_mid     VSS 5f
-cw_want_up       want_up       VSS 5f
-cw_wantd_mid     wantd_mid     VSS 5f
-cw_want_down     want_down     VSS 5f
 cw_s1b_mid       s1b_mid       VSS 5f
-cw_s2pb_mid      s2pb_mid      VSS 5f
-cw_s3nb_mid      s3nb_mid      VSS 5f
-cw_s3pb_mid      s3pb_mid      VSS 5f
-cw_s2nb_mid      s2nb_mid      VSS 5f
+cw_reset_late_b  reset_late_b  VSS 5f
+cw_preu_mid      preu_mid      VSS 5f
+cw_preu_low      preu_low      VSS 5f
+cw_pred_mid1     pred_mid1     VSS 5f
+cw_pred_mid2     pred_mid2     VSS 5f
 cw_rst_a         rst_a         VSS 5f
 cw_rsta_mid      rsta_mid      VSS 5f
 cw_rst_b         rst_b         VSS 5f

@@ -10,7 +10,7 @@
 .subckt seacross VINP VINN VREF VH VL RESET_N INC DEC EV_UP EV_DN VDD VSS
 
 * arrays
-xarray VINP VINN XP XN S1 S1B S2P S2PB S3P S3PB S2N S2NB S3N S3NB VH VL VDD VSS csarray
+xarray VINP VINN XP XN S1 S1B PRE_UP PRE_UPB PRE_DN PRE_DNB VH VL VDD VSS csarray
 
 * comparators, INC on the P half and DEC on the N half
 xcmpp XP VREF INC RST VBP VBN VDD VSS comparator
@@ -20,6 +20,6 @@ xcmpn XN VREF DEC RST VBP VBN VDD VSS comparator
 xbias VBP VBN VDD VSS bias
 
 * sequencing
-xdecoder INC DEC RESET_N VBN RST S1 S1B S2P S2PB S3P S3PB S2N S2NB S3N S3NB EV_UP EV_DN VDD VSS decoder
+xdecoder INC DEC RESET_N VBN RST S1 S1B PRE_UP PRE_UPB PRE_DN PRE_DNB EV_UP EV_DN VDD VSS decoder
 
 .ends seacross
