@@ -9,40 +9,49 @@
 * ----------------------------------------------------------------------------
 * vm is the mid level of V_H and V_L, the one level the bench chooses. It sits
 * W/4 below V_REF for a window of 1.5 steps at k = 0.099.
-.param vm    = 0.3466
-.param vcm   = 0.6
-.param vhigh = {vm + vstep/2}
-.param vlow  = {vm - vstep/2}
-.param trel  = 4u
+.param vm      = 0.3466
+.param vcm     = 0.6
+.param vhigh   = {vm + vstep/2}
+.param vlow    = {vm - vstep/2}
+.param trel    = 4u
 
 * ----------------------------------------------------------------------------
 * References, each from 100 ohm with 2 pF of decoupling
 * ----------------------------------------------------------------------------
-vref_src refs  0 {vref}
-rref     refs  vref 100
-cref     vref  0 2p
-vh_src   vhs   0 {vhigh}
-rvh      vhs   vh 100
-cvh      vh    0 2p
-vl_src   vls   0 {vlow}
-rvl      vls   vl 100
-cvl      vl    0 2p
+vref_src refs  0     {vref}
+rref     refs  vref  100
+cref     vref  0     2p
+vh_src   vhs   0     {vhigh}
+rvh      vhs   vh    100
+cvh      vh    0     2p
+vl_src   vls   0     {vlow}
+rvl      vls   vl    100
+cvl      vl    0     2p
 
 * ----------------------------------------------------------------------------
 * Start-up reset, released after the supply ramp
 * ----------------------------------------------------------------------------
-vrst_src rsts  0 PWL(0 0 {trel} 0 {trel+1n} {vdd})
+vrst_src rsts  0     PWL(0 0 {trel} 0 {trel+1n} {vdd})
 rrst     rsts  reset_n 1k
 
 * ----------------------------------------------------------------------------
 * Sensor, 10 kOhm per side at a 0.6 V common mode
 * ----------------------------------------------------------------------------
-rsp      sensp vinp 10k
-rsn      sensn vinn 10k
+rsp      sensp vinp  10k
+rsn      sensn vinn  10k
 
 * ----------------------------------------------------------------------------
 * Core and its loads
 * ----------------------------------------------------------------------------
 xdut vinp vinn vref vh vl reset_n inc dec ev_up ev_dn vdd 0 seacross
-cev_up ev_up 0 5f
-cev_dn ev_dn 0 5f
+cev_up   ev_up 0     5f
+cev_dn   ev_dn 0     5f
+
+* ----------------------------------------------------------------------------
+* Saved vectors and waveform files
+* ----------------------------------------------------------------------------
+.save v(vinp) v(vinn) v(xdut.xp) v(xdut.xn) v(ev_up) v(ev_dn)
+.control
+set wr_singlescale
+set wr_vecnames
+.endc

@@ -146,6 +146,8 @@ def injected_steps(wave, events, gain):
 def sweep_figures(wave, meta):
     """Counts, code return and injected steps of a sweep up from start to peak and back."""
     time = wave["time"]
+    if time[-1] < meta["end"]:
+        raise BadRecord(f"the record ends at {time[-1]:g} s, before the sweep ends at {meta['end']:g} s")
     up = [pulse for pulse in pulses(time, wave["ev_up"]) if pulse[0] >= meta["start"]]
     down = [pulse for pulse in pulses(time, wave["ev_dn"]) if pulse[0] >= meta["start"]]
     events = sorted(up + down)
@@ -190,7 +192,7 @@ def startup_figures(wave, meta):
 
 
 KINDS = {
-    "sweep": (sweep_figures, ["start", "peak", "window"]),
+    "sweep": (sweep_figures, ["start", "peak", "end", "window"]),
     "count": (count_figures, ["start", "end"]),
     "startup": (startup_figures, ["release", "quiet", "end"]),
 }

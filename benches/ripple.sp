@@ -4,37 +4,45 @@ ripple: 25 MHz supply ripple with the input held at a window centre
 * ripple.sp -- supply ripple on a held input
 * ============================================================================
 .include converter.inc
+.include supply.inc
 .include sensor.inc
 
-* 30 mV peak to peak, 1 ns edges, 25 MHz, from 10 us to 30 us
-.param ripple = 0
-vdd_src vdds 0 PWL(0 0 1u {vdd})
-vrip    vddr vdds PULSE({-ripple/2} {ripple/2} 10u 1n 1n 19n 40n 500)
-rdd     vddr vdd 1
-
 .control
-set wr_singlescale
-set wr_vecnames
 set origin = "0"
 .endc
 
 .include centre.inc
 
 .control
-alterparam tb=8u
+* ----------------------------------------------------------------------------
+* Hold at the centre, then 20 us of ripple
+* ----------------------------------------------------------------------------
+* 500 periods of 40 ns, 30 mV peak to peak with 1 ns edges. VDD sits 15 mV
+* low in this run until the ripple starts.
+let start = $tapproach + 0.5e-6
+let ripple_start = start + 0.5e-6
+let ripple_end = ripple_start + 20e-6
+let stop_time = ripple_end + 50e-9
+let hold_end = stop_time + 1e-6
+set start = "$&start"
+set ripple_start = "$&ripple_start"
+set ripple_end = "$&ripple_end"
+set stop_time = "$&stop_time"
+alterparam tb=$start
 alterparam xb=$centre
-alterparam tc=9u
+alterparam tc=$ripple_start
 alterparam xc=$centre
-alterparam td=10u
+alterparam td=$ripple_end
 alterparam xd=$centre
-alterparam te=32u
+alterparam te=$&hold_end
 alterparam ripple=30m
+alterparam tripple=$ripple_start
 reset
-tran 1n 31u 0 0.2n
+tran 1n $stop_time 0 0.2n
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
 wrdata ripple.dat xdiff xnode ev_up ev_dn
-echo "start 10e-6" > ripple.meta
-echo "end 30e-6" >> ripple.meta
+echo "start $ripple_start" > ripple.meta
+echo "end $ripple_end" >> ripple.meta
 .endc
 .end

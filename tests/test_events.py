@@ -61,7 +61,7 @@ def triangle_record(folder, up_steps, down_steps, window=0.016, swap=False):
 
 
 def figures(wave, meta):
-    return events.sweep_figures(events.read_waveform(wave), events.read_meta(meta, ["start", "peak", "window"]))
+    return events.sweep_figures(events.read_waveform(wave), events.read_meta(meta, ["start", "peak", "end", "window"]))
 
 
 def test_counts_and_return(tmp_path):
@@ -127,6 +127,23 @@ def test_strobe_high_at_end_fails(tmp_path):
     last[3] = "1.2"
     lines[-1] = " ".join(last)
     wave.write_text("\n".join(lines) + "\n")
+    assert events.main(["sweep", str(wave), str(meta)]) == 1
+
+
+def test_sweep_cut_short_fails(tmp_path):
+    wave, meta = triangle_record(tmp_path, [0.0107] * 24, [0.0107] * 24)
+    lines = wave.read_text().strip().split("\n")
+    end = float(meta.read_text().split("end ")[1].split()[0])
+    kept = [line for line in lines[1:] if float(line.split()[0]) < end - 1e-6]
+    wave.write_text("\n".join([lines[0]] + kept) + "\n")
+    with pytest.raises(events.BadRecord, match="before the sweep ends"):
+        figures(wave, meta)
+    assert events.main(["sweep", str(wave), str(meta)]) == 1
+
+
+def test_sweep_meta_without_end_fails(tmp_path):
+    wave, meta = triangle_record(tmp_path, [0.0107] * 24, [0.0107] * 24)
+    meta.write_text("\n".join(line for line in meta.read_text().split("\n") if not line.startswith("end")))
     assert events.main(["sweep", str(wave), str(meta)]) == 1
 
 
