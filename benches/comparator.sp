@@ -7,7 +7,7 @@ comparator testbench
 .include ../ip/comparator.sp
 
 .param thr={vref}
-.param tri=1 step=0 ramp=0 reset=0 kick=0
+.param tri=1 step=0 ramp=0 reset=0 kick=0 recover=0
 .csparam half={vdd/2}
 .csparam vref_level={vref}
 
@@ -28,9 +28,10 @@ vramp   in3     in2     pwl(0 {-9m*ramp} 1u {-9m*ramp} 3u {9m*ramp})
 vreset  in4     in3     pwl(0 {10m*reset} 0.55u {10m*reset} 0.551u {40m*reset}
 +                           0.6u {40m*reset} 0.601u {-20m*reset} 0.65u {-20m*reset}
 +                           0.651u {10m*reset})
-vthr    src     in4     dc {thr} ac 1
+vrecov  in5     in4     pwl(0 {10m*recover} 0.55u {10m*recover} 0.551u {-0.5m*recover})
+vthr    src     in5     dc {thr} ac 1
 rsrc    src     inp     10k
-vrst    rst     0       pwl(0 0 0.5u 0 0.501u {vdd*reset} 0.7u {vdd*reset} 0.701u 0)
+vrst    rst     0       pwl(0 0 0.5u 0 0.501u {vdd*(reset+recover)} 0.57u {vdd*(reset+recover)} 0.571u {vdd*reset} 0.7u {vdd*reset} 0.701u 0)
 
 * device under test and its load
 xdut    inp     inm     out     rst     vbp     vbn     vdda    0       comparator
@@ -161,6 +162,23 @@ meas tran float_end find v(inpf) at=1.5u
 print reset_fall_ns reset_release_ns reset_held_mv
 let float_step = float_end - float_start
 set float_step = $&float_step
+
+* ----------------------------------------------------------------------------
+* recovery below the threshold
+* ----------------------------------------------------------------------------
+* OUT is high with INP 10 mV above the threshold when a 70 ns reset pulse
+* comes, as after the first event of a catch-up. INP moves to 0.5 mV below
+* the threshold inside the pulse, so OUT must stay low once RST falls.
+alterparam reset = 0
+alterparam kick = 0
+alterparam recover = 1
+reset
+tran 0.2n 1.2u
+let recover_high = 0
+meas tran recover_high max v(out) from=0.58u to=1.2u
+let recover_fires = recover_high gt half
+print recover_fires
+alterparam recover = 0
 
 * ----------------------------------------------------------------------------
 * the same floating node with no events, for its leakage drift

@@ -126,23 +126,50 @@ The switch now sits above the starving device, and VBN moves by about 8 mV.
 -----------------------------
 
 Fixed-capacitor delay cells followed the 3 to 1 spread of the bias current, and
-the fast-corner gaps fell under 3 ns. Each delay cell now has a PMOS inversion
-capacitor that holds charge only below VDD - abs(V_thp), which lengthens the
-delay at fast and shortens it at slow. The fast strobe then depends on VDD
-(52.6 ns at 1.32 V, 41.0 ns at 1.08 V).
+the fast-corner gaps fell under 3 ns. Each delay cell now senses its ramp with
+an inverter whose trip sits near V_thn. The ramp then travels from VDD down to
+V_thn, a distance that shrinks at slow (low VDD, high V_thn) and grows at fast,
+which offsets part of the current spread. The first lean decoder gave 1.8 ns
+for the first gap and 9.3 ns of precharge at fast (decoder bench), and the gap
+and precharge cells were resized to 3 and 2 I_REF units.
 
 3.3 Direction race
 ------------------
 
 Change was first decoded straight from INC, so an event could start before Up
-was valid on a slow input edge. Change is now decoded from Up or DEC.
+was valid on a slow input edge. The lean decoder latches the direction in a
+NOR latch set by INC and cleared by DEC, which is settled two gates after the
+edge and long before the first precharge line rises.
 
 3.4 Reset during a precharge
 ----------------------------
 
 RESET_N falling during a down precharge closed S1 and opened S3P at the same
-gate depth. S1 now waits for S3P and S2N to fall, and RST was moved two
-inverters later so that it still follows S1 opening.
+gate depth. In the lean decoder RESET_N opens PRE_DN two gates after it falls,
+PRE_UP closes one gate later, and S1 closes only once the event latch has
+cleared, so neither reference is shorted to the other and no plate is shared
+while tied to a reference.
+
+3.5 RST released too early at fast
+----------------------------------
+
+The first decoder released RST about 7 ns after S1 closed at the fast corner,
+while the non-firing node stays above its threshold for 4 to 7 ns after the
+share. Its own hold cell scaled with the bias current. The hold cell of the
+lean decoder has a single I_REF unit and gives 22.0 / 24.7 / 29.5 ns at fast /
+tt / slow (decoder bench), held by a project row of at least 18 ns.
+
+3.6 Run time set by the decoder
+-------------------------------
+
+The first decoder had 198 of the core's 261 transistors, and a converter run
+cost about 16 s per simulated microsecond. The lean decoder has 94 devices: an
+event latch of two NAND gates, a direction latch of two NOR gates, four delay
+cells of five devices and one precharge line per direction that drives the
+switches of both halves. With the comparator at 18 devices the core has 149.
+A converter run still costs about 20 s per simulated microsecond on the CI
+machine, measured at 1.8 to 2.3 ms per Newton iteration with two iterations
+per 0.2 ns step (release bench and a 2 us start-up run).
 
 4. Converter
 ============
@@ -162,9 +189,8 @@ Converter runs stopped in ngspice with a time step too small, mostly while a
 comparator's third stage swung through the output inverter's threshold. The
 node named in the message was always the first free node of the deck (V_REF,
 then V_H or RESET_N once V_REF was tied to its source), so it did not point at
-the cause. The stops were repeatable for a given deck and options. The
-following were tried on a 14 us run that stopped at 8.6 us, and on whole
-benches.
+the cause. The following were tried on a 14 us run that stopped at 8.6 us, and
+on whole benches.
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +209,21 @@ benches.
      - stops
    * - ideal resistors in the bias, linear capacitors in the decoder's delay cells, a wider output inverter
      - stops, same place (diagnosis only)
-   * - input-pair well at VDD
-     - completes that run in 163 s, but whole benches still stopped
    * - 1 ns maximum step
      - completes that run, but the triangle stopped at every corner and the full-scale sweep at 16 us
    * - reltol 1e-5, or trtol 1, or maxord 1
      - completes that run at 2 to 10 times the run time
    * - abstol 1e-13 with chgtol 1e-16 and itl4 100
-     - completes that run and a whole triangle at tt, about 20 minutes a corner
+     - completes the triangle at tt and fast, about 28 minutes a corner, stops at slow
 
-The sign-off configuration now uses reltol 1e-4, Gear integration, itl4 100,
-abstol 1e-13 and chgtol 1e-16. The cause is not found. At these tolerances the
-full-scale sweep cannot finish within its 30-minute bench limit, and it stays
-on the pending list.
+The cause is the kit's PSP103 model, which has no Newton voltage limiting.
+When a large time step lands on a comparator trip and the decoder edges
+behind it, an iteration runs away to node voltages of 1e2 V or more, the
+junction model takes the square root of a negative number, and the NaN is
+kept by every retry. A maximum step of 0.2 ns with Gear integration at the
+default tolerances keeps every step small enough. With the lean decoder the
+triangle then completes at every corner. A held-input run with a 1 ns maximum
+step still stopped at the first event of the hold, 66 us in, at fast.
 
 4.3 Start-up bench with the converter attached
 ----------------------------------------------

@@ -65,13 +65,18 @@ xinv2p  OUT     out_b   VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1      $ tw
 
 * reset
 * RST holds stage1 on mirror, at the balance point, rather than at VSS, and
-* pulls stage3 low. Both mirror devices then carry half the tail current
-* whatever INP does, so mirror stays near its trip-point voltage and node X
-* sees little step through the input pair. stage2 rests at its own balance
-* against xdrvb's replica current, and after RST falls the first stage
-* resolves afresh from balance.
+* forces stage2 high and stage3 low. Both mirror devices then carry half the
+* tail current whatever INP does, so mirror stays near its trip-point voltage
+* and node X sees little step through the input pair. After RST falls the
+* first stage resolves afresh from balance.
+* Note that stage2 must be forced as well. Left at its own balance it keeps
+* the last decision, and a node 0.5 mV below the threshold fired again after
+* RST fell.
+xrstn   rst_b   RST     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum inverter for rst_b
+xrstp   rst_b   RST     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1      $ minimum inverter for rst_b
 xshort  stage1  RST     mirror  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum, little channel charge into mirror
-xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pulls stage3 low in a few ns, far stronger than xdrvb
+xclr2   stage2  rst_b   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1      $ stronger than xdrva
+xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pulls stage3 low in a few ns
 
 * wire estimates
 cw_tail    tail    VSS  5f
@@ -81,5 +86,6 @@ cw_replica replica VSS  5f
 cw_stage2  stage2  VSS  5f
 cw_stage3  stage3  VSS  5f
 cw_out_b   out_b   VSS  5f
+cw_rst_b   rst_b   VSS  5f
 
 .ends comparator
