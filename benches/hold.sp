@@ -1,4 +1,4 @@
-hold: input held at the centre of a window for 300 us
+hold: input held at the centre of a window for 200 us
 * hold.sp
 * ============================================================================
 * hold.sp -- node drift and events on a held input
@@ -15,11 +15,11 @@ set origin = "0"
 
 .control
 * ----------------------------------------------------------------------------
-* Hold at the centre for 300 us
+* Hold at the centre for 200 us
 * ----------------------------------------------------------------------------
 let start = $tapproach + 0.5e-6
 let hold_start = start + 0.5e-6
-let hold_end = hold_start + 300e-6
+let hold_end = hold_start + 200e-6
 let drift_end = hold_start + 20e-6
 set start = "$&start"
 set hold_start = "$&hold_start"
