@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all check unit signoff pending triangle sim catchup hold clean
+.PHONY: all check unit signoff pending triangle sim fullscale catchup hold clean
 
 all: check
 
@@ -43,13 +43,17 @@ sim:
 # Recorded runs outside CI
 # ----------------------------------------------------------------------------
 
+fullscale:
+	mkdir -p doc/records
+	set -o pipefail; signoff sim records/records.toml fullscale --corner tt | tee doc/records/fullscale.txt
+
 catchup:
 	mkdir -p doc/records
-	set -o pipefail; signoff sim signoff/seacross.toml catchup --corner slow | tee doc/records/catchup.txt
+	set -o pipefail; signoff sim records/records.toml catchup --corner slow | tee doc/records/catchup.txt
 
 hold:
 	mkdir -p doc/records
-	set -o pipefail; signoff sim signoff/seacross.toml hold --corner fast | tee doc/records/hold.txt
+	set -o pipefail; signoff sim records/records.toml hold --corner fast | tee doc/records/hold.txt
 
 clean:
 	rm -rf build

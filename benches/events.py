@@ -191,16 +191,31 @@ def startup_figures(wave, meta):
     }
 
 
+def hold_figures(wave, meta):
+    """Events of a held input, the time to the first and the rate of those after it."""
+    time = wave["time"]
+    if time[-1] < meta["end"]:
+        raise BadRecord(f"the record ends at {time[-1]:g} s, before the hold ends at {meta['end']:g} s")
+    starts = sorted(start for column in ("ev_up", "ev_dn") for start, _ in pulses(time, wave[column])
+                    if meta["start"] <= start < meta["end"])
+    figures = {"events": len(starts)}
+    if starts:
+        figures["first_event_us"] = (starts[0] - meta["start"]) * 1e6
+        figures["rate_per_ms"] = (len(starts) - 1) / (meta["end"] - starts[0]) * 1e-3
+    return figures
+
+
 KINDS = {
     "sweep": (sweep_figures, ["start", "peak", "end", "window"]),
     "count": (count_figures, ["start", "end"]),
     "startup": (startup_figures, ["release", "quiet", "end"]),
+    "hold": (hold_figures, ["start", "end"]),
 }
 
 
 def main(arguments):
     if len(arguments) != 3 or arguments[0] not in KINDS:
-        print("usage: events.py sweep|count|startup WAVEFORM META", file=sys.stderr)
+        print("usage: events.py sweep|count|startup|hold WAVEFORM META", file=sys.stderr)
         return 2
     measure, needed = KINDS[arguments[0]]
     try:

@@ -180,3 +180,46 @@ def test_startup_split(tmp_path):
     assert found["late_events"] == 48 - up_before
     assert 0 < up_before < 24
 
+
+
+def hold_record(folder, moments, length=100e-6):
+    """A held input whose strobes rise at the given moments, 50 ns each, up then down in turn."""
+    grid = sorted({round(n * 1e-7, 12) for n in range(int(length / 1e-7) + 1)}
+                  | {round(t + d, 12) for t in moments for d in (-1e-10, 1e-10, EVENT - 1e-10, EVENT + 1e-10)})
+    rows = []
+    for time in grid:
+        up = down = 0.0
+        for number, moment in enumerate(moments):
+            if moment <= time < moment + EVENT:
+                up, down = (1.2, 0.0) if number % 2 == 0 else (0.0, 1.2)
+        rows.append((time, 0.004, 0.0, up, down))
+    wave = folder / "hold.dat"
+    wave.write_text("time xdiff xnode ev_up ev_dn\n" + "\n".join(" ".join(f"{v:.12g}" for v in row) for row in rows) + "\n")
+    return wave
+
+
+def test_hold_first_event_and_rate(tmp_path):
+    wave = hold_record(tmp_path, [40e-6, 60e-6, 80e-6])
+    found = events.hold_figures(events.read_waveform(wave), {"start": 10e-6, "end": 100e-6})
+    assert found["events"] == 3
+    assert found["first_event_us"] == pytest.approx(30.0, abs=1e-3)
+    assert found["rate_per_ms"] == pytest.approx(2 / 60e-3, rel=1e-6)
+
+
+def test_hold_rate_doubles_with_events(tmp_path):
+    wave = hold_record(tmp_path, [40e-6, 50e-6, 60e-6, 70e-6, 80e-6])
+    found = events.hold_figures(events.read_waveform(wave), {"start": 10e-6, "end": 100e-6})
+    assert found["rate_per_ms"] == pytest.approx(4 / 60e-3, rel=1e-6)
+
+
+def test_hold_without_events(tmp_path):
+    wave = hold_record(tmp_path, [])
+    found = events.hold_figures(events.read_waveform(wave), {"start": 10e-6, "end": 100e-6})
+    assert found == {"events": 0}
+
+
+def test_hold_cut_short_fails(tmp_path):
+    wave = hold_record(tmp_path, [40e-6], length=50e-6)
+    meta = tmp_path / "hold.meta"
+    meta.write_text("start 10e-6\nend 100e-6\n")
+    assert events.main(["hold", str(wave), str(meta)]) == 1
