@@ -17,8 +17,7 @@ set origin = "0"
 * ----------------------------------------------------------------------------
 * Hold at the centre, then 20 us of ripple
 * ----------------------------------------------------------------------------
-* 500 periods of 40 ns, 30 mV peak to peak with 1 ns edges. VDD sits 15 mV
-* low in this run until the ripple starts.
+* 500 periods of 40 ns, 30 mV peak to peak with 1 ns edges
 let start = $tapproach + 0.5e-6
 let ripple_start = start + 0.5e-6
 let ripple_end = ripple_start + 20e-6
