@@ -36,8 +36,10 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Serious
      - RST resets both comparators from S1 opening until the nodes settle,
        and only a fresh rising edge starts an event.
-     - decoder bench (extra_events) at every corner. The catch-up record
-       (1.5, 2.5 and 3.5 LSB steps at slow) is a make target.
+     - decoder bench (extra_events) and comparator bench (recover_fires, a
+       reset pulse that moves INP from 10 mV above to 0.5 mV below the
+       threshold) at every corner. The catch-up record (1.5, 2.5 and 3.5 LSB
+       steps at slow, make catchup) is in doc/records/catchup.txt.
    * - R3
      - At reset X_N = V_H lies above V_REF, so DEC was already high at
        release and no edge came.
@@ -74,8 +76,10 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Serious
      - Every held or swept run starts at the centre measured from an INC and
        a DEC approached at 1 mV/us.
-     - Shared centring runs of the triangle, fullscale, ripple and idle
-       benches.
+     - Shared centring runs of the triangle and ripple benches, and of the
+       full-scale, catch-up and hold records. The idle bench holds the input
+       at its reset point, because it only needs a stretch with no event, and
+       fails on any strobe.
    * - R8
      - Gate tunnelling of S1 and the input pair drifts the sum of the nodes,
        so a held input gives an event after about 0.15 ms.
@@ -100,6 +104,7 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - The full-scale sweep and its print step were left out of the CI time.
      - Moderate
      - Explicit maximum step in every converter run, wall times recorded.
+       The full-scale sweep is a recorded run outside CI (see F8).
      - CI duration, README bench times.
    * - C1
      - Up steps scale with T_INC - V_L and down steps with T_DEC - V_L. A
@@ -135,3 +140,47 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - The enable must come from a two-flop wake-up synchroniser clocked
        continuously at 10 MHz.
      - Pending with the counter and timer logic, which carries the rule.
+
+2. Review of the first converter
+================================
+
+The first converter was reviewed as netlists, benches and waveforms. Its
+findings are taken in below as the design addresses them. The others (node
+leakage, the pin disturbance, the gain device's length, the hold rate and
+the leakage effect on the SNDR) are open and stand in the pending list under
+the parts that will answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - Converter runs stopped with a time step too small, the triangle at
+       slow 11.4 us into its step run. The kit's PSP103 has no Newton
+       limiting, and a long step across a decoder edge runs away.
+     - Serious
+     - Maximum step of 0.2 ns with Gear integration at the default
+       tolerances in every converter run.
+     - triangle, ripple and release benches at every corner in CI.
+   * - F8
+     - At about 16 s per simulated microsecond with 261 devices the
+       full-scale sweep alone takes about 44 minutes, over CI's 30.
+     - Serious
+     - A decoder of 94 devices and a core of 155, window approaches that
+       stop at their strobe, a triangle that measures its step on its own
+       rising half, and an idle run without centring. The full-scale sweep,
+       still about an hour, is the recorded run make fullscale.
+     - CI duration and the README's bench times.
+   * - F9
+     - RST was released about 7 ns after S1 closed at fast, while the
+       non-firing node stays above its threshold for 4 to 7 ns.
+     - Serious
+     - A hold cell of one I_REF unit, 22 ns or more after S1 closes at every
+       corner.
+     - decoder bench (hold_ns, project row of at least 18 ns) at every
+       corner.

@@ -112,6 +112,20 @@ time. The input capacitance rose from 64 fF to 88 fF and the gate current into
 node X at fast from 26 pA to 44 pA (comparator bench), which widens the gap to
 the 5 pA leakage budget. The well is listed to go back to the common source.
 
+2.7 Comparator that kept its decision through a reset
+-----------------------------------------------------
+
+To cut devices, the reset of stage2 and its inverter were taken out, leaving
+RST to hold stage1 at balance and pull stage3 low. The catch-up run at slow
+then gave two INC events for a 1.5 LSB step, three for 2.5 LSB and four INC
+and a DEC for 3.5 LSB, one more than the window allows each time. Left at its
+own balance through the pulse, stage2 kept the last decision, and a node
+0.5 mV below the threshold fired again after RST fell (a reset pulse run at
+slow and fast). The stage2 reset is back, and the comparator bench now moves
+INP from 10 mV above to 0.5 mV below the threshold inside a reset pulse and
+fails if OUT rises afterwards. Only the two second-stage drivers were merged
+into one device of m=2.
+
 3. Decoder
 ==========
 
@@ -166,7 +180,7 @@ The first decoder had 198 of the core's 261 transistors, and a converter run
 cost about 16 s per simulated microsecond. The lean decoder has 94 devices: an
 event latch of two NAND gates, a direction latch of two NOR gates, four delay
 cells of five devices and one precharge line per direction that drives the
-switches of both halves. With the comparator at 18 devices the core has 149.
+switches of both halves. With comparators of 21 devices the core has 155.
 A converter run still costs about 20 s per simulated microsecond on the CI
 machine, measured at 1.8 to 2.3 ms per Newton iteration with two iterations
 per 0.2 ns step (release bench and a 2 us start-up run).
