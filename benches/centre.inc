@@ -6,7 +6,7 @@
 * leaves the input-referred centre and width in centre and window, and the
 * time at which the next run may move the input in tapproach.
 .control
-set tapproach = 5e-6
+set tapproach = 6e-6
 
 * ----------------------------------------------------------------------------
 * INC edge, input rising at 1 mV/us

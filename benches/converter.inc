@@ -13,7 +13,7 @@
 .param vcm     = 0.6
 .param vhigh   = {vm + vstep/2}
 .param vlow    = {vm - vstep/2}
-.param trel    = 3u
+.param trel    = 4u
 
 * ----------------------------------------------------------------------------
 * References, each from 100 ohm with 2 pF of decoupling

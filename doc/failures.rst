@@ -239,6 +239,18 @@ default tolerances keeps every step small enough. With the lean decoder the
 triangle then completes at every corner. A held-input run with a 1 ns maximum
 step still stopped at the first event of the hold, 66 us in, at fast.
 
+4.4 Window moved by an early reset release
+-------------------------------------------
+
+Releasing RESET_N at 3 us instead of 4 us, to shorten every converter run,
+moved the window measured at slow from 1.71 to 1.96 steps (triangle bench,
+window of 18.8 mV and then 21.6 mV), close to the two-step limit. The
+start-up DEC events then run while the bias current is still about 40 %
+above its final value at slow, and their charge errors leave the sum of the
+nodes about 1 mV below V_H + V_L when the window edges are measured. Each
+later event recovers only a tenth of that error. The release stays at 4 us,
+when the bias is within 10 % at every corner.
+
 4.3 Start-up bench with the converter attached
 ----------------------------------------------
 
