@@ -246,9 +246,10 @@ Releasing RESET_N at 3 us instead of 4 us, to shorten every converter run,
 moved the window measured at slow from 1.71 to 1.96 steps (triangle bench,
 window of 18.8 mV and then 21.6 mV), close to the two-step limit. The
 start-up DEC events then run while the bias current is still about 40 %
-above its final value at slow, and their charge errors leave the sum of the
-nodes about 1 mV below V_H + V_L when the window edges are measured. Each
-later event recovers only a tenth of that error. The release stays at 4 us,
+above its final value at slow. A sum of the nodes about 1.2 mV below
+V_H + V_L when the window edges are measured accounts for the shift, and
+each later event recovers only a tenth of such an error. The per-event
+charge at that moment was not measured. The release stays at 4 us,
 when the bias is within 10 % at every corner.
 
 4.3 Start-up bench with the converter attached
