@@ -2,14 +2,6 @@
 * ============================================================================
 * bias.sp -- beta-multiplier reference current with start-up
 * ============================================================================
-* Performance, schematic, startup testbench (bias_na read by a unit NMOS
-* mirror at a quarter of VDD, supply_na drawn by this cell alone)
-*   corner   bias_na   settle_us (1 us / 1 ms ramp)   supply_na
-*   tt       203.6     3.5 / 0                        396
-*   slow     133.7     4.4 / 0                        271
-*   fast     393.5     2.5 / 0                        748
-* The start-up branch draws 2 pA at tt and 1.2 nA at fast once running, from
-* an operating point of this cell alone.
 
 .subckt bias VBP VBN VDD VSS
 

@@ -2,21 +2,6 @@
 * ============================================================================
 * comparator.sp -- continuous-time comparator for node X
 * ============================================================================
-* Performance, schematic, comparator testbench with the bias cell, clean-clone
-* CI run of commit 9e18405 (delay at 10 mV overdrive, trip on a 9 mV/us ramp,
-* systematic offset, VDD current at rest 4 mV below the threshold, gate
-* current into INP, net kickback of a toggle and a reset pulse on a floating
-* 1 pF node)
-*   corner   delay_ns   ramp_ns   offset_mv   supply_ua   inp_pa   kick_aC
-*   tt       44.5       105.8     +0.004      2.69        -8.4     +0.2
-*   slow     57.8       155.2     -0.021      1.62        -2.2     +0.1
-*   fast     39.7        81.6     +0.010      5.65        -44.2    -1.1
-* INP capacitance is 83 to 97 fF. OUT falls within 1 ns of RST and rises
-* 18 to 36 ns after RST falls with INP 10 mV above the threshold. Pair
-* testbench, tt, 30 mismatch samples, same run: sigma of the threshold
-* difference is 1.66 mV. The ramp trip misses its 80 ns (tt) and 120 ns (slow)
-* budget, and the gate current at fast is well above the leakage budget of
-* node X.
 
 .subckt comparator INP INM OUT RST VBP VBN VDD VSS
 * VBN is not used. The later stages take their current from the replica so

@@ -14,48 +14,59 @@ into an up/down code and intervals is not built yet.
              |                          (INM = VREF)          +--[decoder]-+
  VINN --10k--+--[csarray, N half]-- XN --[comparator]-- DEC --+  |   |     +-- EV_DN
                   ^  VH, VL                              RST <---+   |
-                  +------------------- S1, S2P..S3N phases ----------+
+                  +------------ S1, PRE_UP, PRE_DN lines ------------+
  [bias: beta multiplier + start-up] --> VBP, VBN to both comparators and the decoder
 ```
 
 ## Results
 
 The table below gives every row of the specification that is measured so far,
-from the run named beside it. All figures are schematic (transistors with
+with the run that made it. All figures are schematic (transistors with
 estimated wire and plate loads), none is extracted, and none comes from the
 model, which does not exist yet. Rows not met or not built stand in
-signoff/pending.
-
-The runs are the clean-clone CI runs of commit 9e18405 (CI) and of commit
-ae4e16f (CI2), which gave the same figures for every bench that both ran.
-Three figures in one cell are tt / slow / fast.
+signoff/pending. CI is the clean-clone CI run of commit 4fcc9e0, which ended
+SIGNOFF OPEN with every failed item on the pending list. Three figures in
+one cell are tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
 |---|---|---|---|---|---|
-| triangle INC / DEC events | 24 / 24 | 24 / 24 at tt and fast, slow stopped in ngspice | every | triangle | CI |
-| triangle code return | 0 | 0 at tt and fast, slow stopped in ngspice | every | triangle | CI |
-| injected step spread | at most 0.2 LSB | 0.0055 / stopped / 0.0061 LSB | every | triangle | CI |
-| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.95 / stopped / 10.91 mV | every | triangle | CI |
-| window in steps (project) | 1 to 2 | 1.64 / stopped / 1.42 | every | triangle | CI |
-| full-scale code return and span | 0, 132 to 148 | not measured, the run exceeds 30 minutes | tt | fullscale | CI |
+| triangle INC / DEC events | 24 / 24 | 24 / 24 at every corner | every | triangle | CI |
+| triangle code return | 0 | 0 / 0 / 0 | every | triangle | CI |
+| injected step spread | at most 0.2 LSB | 0.0053 / 0.0055 / 0.0079 LSB | every | triangle | CI |
+| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.93 / 10.98 / 10.89 mV | every | triangle | CI |
+| window in steps (project) | 1 to 2 | 1.61 / 1.71 / 1.40 | every | triangle | CI |
+| full-scale code return and span | 0, 132 to 148 | 0 and 135, met but outside CI | tt | fullscale | make fullscale at 4dd1e26 |
 | comparator delay at 10 mV overdrive | at most 80 ns | 44.5 / 57.8 / 39.7 ns | every | comparator | CI |
-| threshold-difference sigma | at most 2 mV | 1.66 mV over 30 samples | tt | pair | CI |
+| threshold-difference sigma | at most 2 mV | 1.52 mV over 30 samples | tt | pair | CI |
 | events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every | ripple | CI |
-| static power, core alone | at most 15 uW | 6.99 uW | tt | idle | CI |
-| bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | CI2 |
-| bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | CI2 |
-| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every | release | CI2 |
-| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every | release | CI2 |
-| comparator offset (project) | within 0.3 mV | 0.004 / -0.021 / 0.010 mV | every | comparator | CI |
-| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 105.8 / 155.2 / 81.6 ns, not met | every | comparator | CI |
-| decoder gaps (project) | at least 3 ns | 6.0 / 8.3 / 4.7 ns and 6.4 / 8.3 / 5.1 ns | every | decoder | CI |
-| decoder strobe (project) | 40 to 100 ns | 64.5 / 72.7 / 52.6 ns | every | decoder | CI |
+| static power, core alone | at most 15 uW | 7.04 uW | tt | idle | CI |
+| bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | CI |
+| bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | CI |
+| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every | release | CI |
+| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every | release | CI |
+| comparator offset (project) | within 0.3 mV | 0.004 / -0.021 / 0.011 mV | every | comparator | CI |
+| comparator recovery 0.5 mV below threshold (project) | no event | none at any corner | every | comparator | CI |
+| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 105.8 / 155.1 / 81.5 ns, not met | every | comparator | CI |
+| decoder gaps (project) | at least 3 ns | 6.1 / 9.9 / 4.0 ns and 7.5 / 9.0 / 7.3 ns | every | decoder | CI |
+| RST hold after S1 closes (project) | at least 18 ns | 25.0 / 29.6 / 22.2 ns | every | decoder | CI |
+| decoder strobe (project) | 40 to 100 ns | 54.5 / 69.2 / 46.7 ns | every | decoder | CI |
 | SNDR, model agreement, logic, flow | | not built | | | |
 
 The static power covers the converter core alone, because the counter and
-timer logic does not exist yet. The planted fault (tests/faults/no_gap2.patch,
-S1 closing without the second non-overlap gap) is caught by the decoder gap
-row in the CI run.
+timer logic does not exist yet. The idle run holds the input where RESET_N
+found it and fails on any strobe. The two planted faults were caught in the
+CI run: tests/faults/no_gap2.patch (S1 closing without the second
+non-overlap gap) by the decoder gap row, and tests/faults/no_stage2_reset.patch
+(the comparator's stage2 left out of its reset) by the recovery row. A
+triangle with the gap fault applied still meets every triangle row
+(doc/records/fault_no_gap2_triangle.txt).
+
+The full-scale sweep simulates about 185 us of the converter and took 68
+minutes, so it is a recorded run outside CI and its two rows stay on the
+pending list. The catch-up run at slow gave 1, 2 and 3 events for steps of
+1.5, 2.5 and 3.5 LSB, as the window allows. The hold run at fast measured
+about 59 pA into each node X, which brought the first event 58 us into the
+hold and then 516 events per ms. doc/records/ keeps these records.
 
 ## Sign-off
 
@@ -81,9 +92,9 @@ make check             # unit tests, signoff run on every configuration, the pen
 ```
 
 One bench at one corner runs with `make sim BENCH=comparator CORNER=slow`.
-The catch-up and hold records, which CI does not run, are `make catchup`
-(slow corner) and `make hold` (fast corner), and their results are kept in
-doc/records/.
+The recorded runs, which CI does not run, are `make fullscale` (tt),
+`make catchup` (slow) and `make hold` (fast). They use
+records/records.toml and write their output to doc/records/.
 
 ## Layout of the repository
 
@@ -92,26 +103,32 @@ doc/records/.
 | ip/ | one SPICE subcircuit a block, and the top netlist seacross.sp |
 | benches/ | ngspice testbenches, their shared includes, and events.py, which measures the converter runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| records/ | the configuration of the recorded runs outside CI |
 | tests/ | unit tests of the measurement, test cases, planted faults |
 | doc/ | datasheet, plan review, design failures, records and plots |
 
 ## Bench run times
 
-Wall times of one run at one corner on this machine, from the sign-off run
-named in the results table.
+The table gives the wall time of each run in the CI run of commit 4fcc9e0 on
+8 cores. Two recorded runs shared the machine during its first 20 minutes, so
+up to ten simulations ran at once.
 
-| bench | wall time |
-|---|---|
-| triangle | 28 min at tt, 26 min at fast (stopped after 8 min at slow) |
-| fullscale | stopped at the 30-minute limit |
-| ripple | 11 to 12 min |
-| idle | 7 min |
-| release | about 8 min |
-| decoder | 3 min |
-| comparator | 45 s |
-| pair | 6 s a sample, 30 samples |
-| startup | a few seconds |
+| bench | runs | wall time a run | sum |
+|---|---|---|---|
+| triangle | 3 corners | 24 min | 72.5 min |
+| ripple | 3 corners | 21 to 22 min | 65.7 min |
+| release | 3 corners | 10 to 12 min | 33.6 min |
+| idle | tt | 4.3 min | 4.3 min |
+| comparator | 3 corners | 1 min | 3.1 min |
+| pair | 30 samples at tt | 6 s | 3.2 min |
+| decoder | 3 corners | 0.6 to 0.9 min | 2.3 min |
+| startup | 3 corners, 2 ramps | a few seconds | 0.2 min |
+| planted faults | 2 rows at 3 corners | | 0.8 min |
 
-The whole CI run of commit ae4e16f took 37 minutes on 8 cores, most of it the
-triangle and the time-out of the full-scale sweep. The converter runs need
-tight ngspice tolerances, which make them slow.
+The whole CI run took 25 minutes of wall time and 155.5 minutes of CPU time.
+The bench run times add up to about 186 minutes, above the 150 minutes that
+would let a 2-core machine finish within CI's 120-minute limit. A converter
+run costs about 20 s per simulated microsecond, because every converter deck
+caps the step at 0.2 ns (Design failures, section 4.2), and the triangle and
+ripple runs spend about 30 of their 57 to 64 simulated microseconds finding
+the window centre from two approaches at 1 mV/us.
