@@ -175,9 +175,9 @@ the parts that will answer them.
        stop at their strobe, a triangle that measures its step on its own
        rising half, and an idle run without centring. The full-scale sweep,
        still about an hour, is the recorded run make fullscale. CI then took
-       25 minutes on 8 cores, but its bench run times still add up to about
-       186 minutes, above the 150 that a 2-core machine allows.
-     - CI duration and the README's bench times, pending as ci_time.
+       20 minutes on 8 cores, and its bench run times add up to about 139
+       minutes, with little margin under 150.
+     - CI duration and the README's bench times.
    * - F9
      - RST was released about 7 ns after S1 closed at fast, while the
        non-firing node stays above its threshold for 4 to 7 ns.

@@ -25,7 +25,9 @@ with the run that made it. All figures are schematic (transistors with
 estimated wire and plate loads), none is extracted, and none comes from the
 model, which does not exist yet. Rows not met or not built stand in
 signoff/pending. CI is the clean-clone CI run of commit 4fcc9e0, which ended
-SIGNOFF OPEN with every failed item on the pending list. Three figures in
+SIGNOFF OPEN with every failed item on the pending list. The clean-clone CI
+run of commit f47bb1f, which changed only documents, comments and the
+pending list, gave the same figures. Three figures in
 one cell are tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
@@ -109,26 +111,27 @@ records/records.toml and write their output to doc/records/.
 
 ## Bench run times
 
-The table gives the wall time of each run in the CI run of commit 4fcc9e0 on
-8 cores. Two recorded runs shared the machine during its first 20 minutes, so
-up to ten simulations ran at once.
+The table gives the wall time of each run in the clean-clone CI run of commit
+f47bb1f on 8 cores, with nothing else running on the machine.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| triangle | 3 corners | 24 min | 72.5 min |
-| ripple | 3 corners | 21 to 22 min | 65.7 min |
-| release | 3 corners | 10 to 12 min | 33.6 min |
-| idle | tt | 4.3 min | 4.3 min |
-| comparator | 3 corners | 1 min | 3.1 min |
-| pair | 30 samples at tt | 6 s | 3.2 min |
-| decoder | 3 corners | 0.6 to 0.9 min | 2.3 min |
-| startup | 3 corners, 2 ramps | a few seconds | 0.2 min |
-| planted faults | 2 rows at 3 corners | | 0.8 min |
+| triangle | 3 corners | 18 to 19 min | 55.3 min |
+| ripple | 3 corners | 16 to 17 min | 49.6 min |
+| release | 3 corners | 8 to 9 min | 24.6 min |
+| idle | tt | 2.5 min | 2.5 min |
+| comparator | 3 corners | 0.8 min | 2.4 min |
+| pair | 30 samples at tt | 4 s | 2.1 min |
+| decoder | 3 corners | 0.6 min | 1.8 min |
+| startup | 3 corners, 2 ramps | a few seconds | 0.1 min |
+| planted faults | 2 rows at 3 corners | | 0.9 min |
 
-The whole CI run took 25 minutes of wall time and 155.5 minutes of CPU time.
-The bench run times add up to about 186 minutes, above the 150 minutes that
-would let a 2-core machine finish within CI's 120-minute limit. A converter
-run costs about 20 s per simulated microsecond, because every converter deck
-caps the step at 0.2 ns (Design failures, section 4.2), and the triangle and
-ripple runs spend about 30 of their 57 to 64 simulated microseconds finding
-the window centre from two approaches at 1 mV/us.
+The whole CI run took 20 minutes of wall time and 142 minutes of CPU time,
+and the bench run times add up to about 139 minutes, within the 150 minutes
+that let a 2-core machine finish inside CI's 120-minute limit. The earlier CI
+run of commit 4fcc9e0 shared the machine with two recorded runs and took 25
+minutes, with bench run times of about 186 minutes. A converter run costs
+about 17 to 20 s per simulated microsecond, because every converter deck caps
+the step at 0.2 ns (Design failures, section 4.2), and the triangle and ripple
+runs spend about 30 of their 57 to 64 simulated microseconds finding the
+window centre from two approaches at 1 mV/us.
