@@ -168,13 +168,18 @@ def sweep_figures(wave, meta):
     }
 
 
+def window_starts(wave, meta, window):
+    """Sorted start times of events of either direction between start and end."""
+    time = wave["time"]
+    if time[-1] < meta["end"]:
+        raise BadRecord(f"the record ends at {time[-1]:g} s, before the {window} ends at {meta['end']:g} s")
+    return sorted(start for column in ("ev_up", "ev_dn") for start, _ in pulses(time, wave[column])
+                  if meta["start"] <= start < meta["end"])
+
+
 def count_figures(wave, meta):
     """Events of either direction that start between start and end."""
-    time = wave["time"]
-    starts = [start for column in ("ev_up", "ev_dn") for start, _ in pulses(time, wave[column])]
-    if time[-1] < meta["end"]:
-        raise BadRecord(f"the record ends at {time[-1]:g} s, before the counting window ends at {meta['end']:g} s")
-    return {"events": sum(meta["start"] <= start < meta["end"] for start in starts)}
+    return {"events": len(window_starts(wave, meta, "counting window"))}
 
 
 def startup_figures(wave, meta):
@@ -193,11 +198,7 @@ def startup_figures(wave, meta):
 
 def hold_figures(wave, meta):
     """Events of a held input, the time to the first and the rate of those after it."""
-    time = wave["time"]
-    if time[-1] < meta["end"]:
-        raise BadRecord(f"the record ends at {time[-1]:g} s, before the hold ends at {meta['end']:g} s")
-    starts = sorted(start for column in ("ev_up", "ev_dn") for start, _ in pulses(time, wave[column])
-                    if meta["start"] <= start < meta["end"])
+    starts = window_starts(wave, meta, "hold")
     figures = {"events": len(starts)}
     if starts:
         figures["first_event_us"] = (starts[0] - meta["start"]) * 1e6
