@@ -111,8 +111,9 @@ as pending is not built yet and stands in the pending list of the sign-off.
        1 mV threshold difference makes them differ by 2 %, so a full-scale
        cycle ends about 3 codes off and the error repeats every cycle.
      - Serious
-     - Holds. The pair bench gives a threshold-difference sigma of 1.66 mV,
-       so at one sigma the two steps differ by 3.5 %. Open: the remedy is the
+     - Holds. The pair bench gives a threshold-difference sigma of 1.52 mV
+       (CI run of 4fcc9e0), so at one sigma the two steps differ by about
+       3 %. Open: the remedy is the
        start-up offset trim or chopping the comparators between halves, both
        an architecture change.
      - Pending (model run with a 3-sigma threshold difference).
@@ -121,8 +122,9 @@ as pending is not built yet and stands in the pending list of the sign-off.
        0.15 to 0.9 ms, inside the 6.5 ms timer range.
      - Serious
      - Holds, and worse than the case: the comparator bench gives 44 pA of
-       gate current out of INP at fast, so each node rises by about 40 uV/us
-       and a node at rest W/4 below its threshold reaches it in about 0.1 ms.
+       gate current out of INP at fast (CI run of 4fcc9e0), and the hold
+       record measures about 59 pA into each node, with the first event
+       58 us after the input stopped at the centre of its window.
        Open: a refresh that restores X_P + X_N without moving X_P - X_N is an
        architecture change.
      - hold record, and pending (model hold longer than the timer range).
