@@ -11,21 +11,24 @@
 xtail   tail    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=4u    ng=1 m=11 $ 11 bias units, 2.2 uA
 
 * input pair
-* The pair shares the n-well of the tail device at VDD. With the well on the
-* common source a converter run took 1.8 times as long in ngspice, at the
-* cost here of 18 pA more gate current into node X at fast.
-xinp    mirror  INP     tail    VDD  sg13_lv_pmos w=24u   l=1.12u ng=4      $ 27 um2 for matching, W/L 21 for weak inversion
-xinm    stage1  INM     tail    VDD  sg13_lv_pmos w=24u   l=1.12u ng=4      $ same as xinp
+* The n-well sits on the common source. Gate tunnelling into node X follows
+* the gate-to-channel voltage, and a well at VDD adds the gate-to-bulk part.
+xinp    mirror  INP     tail    tail sg13_lv_pmos w=24u   l=1.12u ng=4      $ 27 um2 for matching, W/L 21 for weak inversion
+xinm    stage1  INM     tail    tail sg13_lv_pmos w=24u   l=1.12u ng=4      $ same as xinp
 
 * mirror load
 xdiode  mirror  mirror  VSS     VSS  sg13_lv_nmos w=2u    l=9u    ng=1      $ 18 um2, gm/Id near 10 so its offset share stays small
 xcopy   stage1  mirror  VSS     VSS  sg13_lv_nmos w=2u    l=9u    ng=1      $ same as xdiode
 
 * gain limit
-* xgain holds the first stage near a gain of 15. The lower gain shortens the
-* lag on a slow ramp and the swing on a step. It carries no current at the
-* trip point, where stage1 equals mirror.
-xgain   stage1  VDD     mirror  VSS  sg13_lv_nmos w=0.15u l=40u   ng=1      $ about 1.2 MOhm in triode
+* The stack holds the first stage near a gain of 15. The lower gain shortens
+* the lag on a slow ramp and the swing on a step. It carries no current at
+* the trip point, where stage1 equals mirror. Four devices of 10 um stand in
+* for one of 40 um, outside the range the model card was fitted over.
+xgain1  stage1  VDD     gain1   VSS  sg13_lv_nmos w=0.15u l=10u   ng=1      $ 1.2 MOhm in triode over the stack
+xgain2  gain1   VDD     gain2   VSS  sg13_lv_nmos w=0.15u l=10u   ng=1      $ same as xgain1
+xgain3  gain2   VDD     gain3   VSS  sg13_lv_nmos w=0.15u l=10u   ng=1      $ same as xgain1
+xgain4  gain3   VDD     mirror  VSS  sg13_lv_nmos w=0.15u l=10u   ng=1      $ same as xgain1
 
 * replica
 * xrepn sees the mirror voltage and xrepp turns its current into the replica
@@ -67,6 +70,9 @@ xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pu
 cw_tail    tail    VSS  5f
 cw_mirror  mirror  VSS  5f
 cw_stage1  stage1  VSS  5f
+cw_gain1   gain1   VSS  5f
+cw_gain2   gain2   VSS  5f
+cw_gain3   gain3   VSS  5f
 cw_replica replica VSS  5f
 cw_stage2  stage2  VSS  5f
 cw_stage3  stage3  VSS  5f

@@ -7,6 +7,9 @@
 * plate A when it opened. The PMOS half is nearly off at 0.3 to 0.4 V and
 * mainly cancels the NMOS gate feedthrough. PRE_UP closes S2P and S3N,
 * PRE_DN closes S3P and S2N.
+* Each PMOS half sits in its own n-well, tied to node X or to its reference.
+* A p+ diffusion on the floating node in a well at VDD leaks at its gate edge
+* at 100 C, several times what the NMOS half leaks.
 
 .subckt csarray INP INN XP XN S1 S1B PRE_UP PRE_UPB PRE_DN PRE_DNB VH VL VDD VSS
 
@@ -32,15 +35,15 @@ xcpi PLATEP VSS cap_cmim w=7.86u l=7.86u
 
 * S1, node to plate
 xs1pn XP S1  PLATEP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, low gate leakage on X
-xs1pp XP S1B PLATEP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, cancels NMOS feedthrough
+xs1pp XP S1B PLATEP XP sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, cancels NMOS feedthrough
 
 * S2, plate to V_L
 xs2pn PLATEP PRE_UP  VL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs2pp PLATEP PRE_UPB VL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs2pp PLATEP PRE_UPB VL VL sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * S3, plate to V_H
 xs3pn PLATEP PRE_DN  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs3pp PLATEP PRE_DNB VH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs3pp PLATEP PRE_DNB VH VH sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * ----------------------------------------------------------------------------
 * N half
@@ -62,15 +65,15 @@ xcni PLATEN VSS cap_cmim w=7.86u l=7.86u
 
 * S1, node to plate
 xs1nn XN S1  PLATEN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, low gate leakage on X
-xs1np XN S1B PLATEN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, cancels NMOS feedthrough
+xs1np XN S1B PLATEN XN sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, cancels NMOS feedthrough
 
 * S2, plate to V_L
 xs2nn PLATEN PRE_DN  VL VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs2np PLATEN PRE_DNB VL VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs2np PLATEN PRE_DNB VL VL sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * S3, plate to V_H
 xs3nn PLATEN PRE_UP  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
-xs3np PLATEN PRE_UPB VH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
+xs3np PLATEN PRE_UPB VH VH sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
 * ----------------------------------------------------------------------------
 * Plate and wire estimates, until extraction
