@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all check unit signoff pending triangle sim fullscale catchup hold clean
+.PHONY: all check unit signoff pending triangle sim fullscale catchup hold crossings clean
 
 all: check
 
@@ -54,6 +54,17 @@ catchup:
 hold:
 	mkdir -p doc/records
 	set -o pipefail; signoff sim records/records.toml hold --corner fast | tee doc/records/hold.txt
+
+CROSSINGS       := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSING_BENCHES := comparator decoder startup nodecurrent
+
+crossings:
+	mkdir -p doc/records
+	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim records/records.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done | tee doc/records/crossings.txt
 
 clean:
 	rm -rf build

@@ -4,11 +4,11 @@ nodecurrent: leakage current into each node X with the converter idle
 * nodecurrent.sp -- current into nodes XP and XN, converter idle
 * ============================================================================
 .include converter.inc
-.include supply.inc
 
-vsp sensp 0 {vcm}
-vsn sensn 0 {vcm}
-.csparam trel = {trel}
+.csparam vdd_level = {vdd}
+vdd_src vdd   0 {vdd}
+vsp     sensp 0 {vcm}
+vsn     sensn 0 {vcm}
 
 * ----------------------------------------------------------------------------
 * Nodes held 3 mV below VREF
@@ -19,25 +19,38 @@ vsn sensn 0 {vcm}
 vholdp  xdut.xp 0 {vref-3m}
 vholdn  xdut.xn 0 {vref-3m}
 
-.save i(vholdp) i(vholdn) v(ev_up) v(ev_dn)
+* The beta multiplier and the event latch each have a second state, so the
+* operating point starts from the running bias and the idle latch. The run
+* checks both afterwards.
+.nodeset v(xdut.vbn)=0.27 v(xdut.vbp)={vdd-0.42}
+.nodeset v(xdut.xdecoder.busy)=0 v(xdut.xdecoder.busy_b)={vdd}
+
+.save i(vdd_src) i(vholdp) i(vholdn) v(xdut.s1) v(xdut.rst) v(ev_up) v(ev_dn)
 
 .control
 * ----------------------------------------------------------------------------
-* Current once the bias has settled
+* Operating point with RESET_N high
 * ----------------------------------------------------------------------------
-let settled = trel + 2e-6
-set settled = "$&settled"
-tran 1n $settled 0 0.2n
-meas tran strobe_up max v(ev_up) from=$&trel to=$settled
-meas tran strobe_dn max v(ev_dn) from=$&trel to=$settled
-if (strobe_up > 0.5) | (strobe_dn > 0.5)
-  echo "nodecurrent: a strobe after RESET_N rose"
+* A transient reads tens of picoamperes of displacement current while the
+* bias creeps for microseconds after start-up, so the current is taken from
+* the operating point.
+alter @vrst_src[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
+op
+let bias_na = -i(vdd_src) * 1e9
+if bias_na < 1000
+  echo "nodecurrent: the bias is not running"
   quit 1
 end
-meas tran xp_a find i(vholdp) at=$settled
-meas tran xn_a find i(vholdn) at=$settled
-let xp_pa = xp_a * 1e12
-let xn_pa = xn_a * 1e12
+if (v(xdut.s1) < 0.9 * vdd_level) | (v(xdut.rst) > 0.1 * vdd_level)
+  echo "nodecurrent: the decoder is not idle"
+  quit 1
+end
+if (v(ev_up) > 0.1 * vdd_level) | (v(ev_dn) > 0.1 * vdd_level)
+  echo "nodecurrent: a strobe is high"
+  quit 1
+end
+let xp_pa = i(vholdp) * 1e12
+let xn_pa = i(vholdn) * 1e12
 print xp_pa xn_pa
 .endc
 .end
