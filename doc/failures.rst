@@ -106,11 +106,12 @@ With the n-well of the input pair on the common source, as planned, converter
 runs stopped in ngspice with a time step too small while a comparator
 switched (see 4.2). Moving the well to VDD did not cure that alone, but with a
 1 ns maximum step a 14 us converter run took 163 s with the well at VDD and
-289 s with the well on the common source. The pair now shares the
-n-well at VDD with the tail device, so that the converter benches fit the CI
-time. The input capacitance rose from 64 fF to 88 fF and the gate current into
-node X at fast from 26 pA to 44 pA (comparator bench), which widens the gap to
-the 5 pA leakage budget. The well is listed to go back to the common source.
+289 s with the well on the common source, so the pair first shared the n-well
+at VDD with the tail device. At the 0.2 ns step cap the difference is gone:
+the triangle at tt with the well on the common source ran step for step with
+the one with the well at VDD, side by side on the same machine. The well is
+back on the common source, which takes the gate-to-bulk part out of the gate
+current into node X.
 
 2.7 Comparator that kept its decision through a reset
 -----------------------------------------------------
@@ -125,6 +126,42 @@ slow and fast). The stage2 reset is back, and the comparator bench now moves
 INP from 10 mV above to 0.5 mV below the threshold inside a reset pulse and
 fails if OUT rises afterwards. Only the two second-stage drivers were merged
 into one device of m=2.
+
+2.8 Node leakage at the fast corner
+-----------------------------------
+
+The node-current bench holds both nodes 3 mV below V_REF with the converter
+idle and reads the current into each from the operating point. The first
+converter took 55 pA into each node at fast: 44 pA of gate current from the
+input device and 11 pA from the p+ diffusions of the switches' PMOS halves
+(block runs of the comparator and the array at fast). The plan budgets 10 pA.
+Three attempts were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result at fast
+   * - Input pair's n-well on its common source, and each switch PMOS in its own n-well (S1 on its node X, S2 on V_L, S3 on V_H)
+     - 28.2 pA into each node, 5.8 pA at tt and 1.7 pA at slow (node-current bench, commit 535a090). The array's part fell from 10.9 to 1.9 pA, the comparator's from 44 to 26 pA. Kept.
+   * - Replica of the input device with its well on its source, whose gate current a long NMOS diode copies out of node X
+     - The mirror sinks 1.9 nA. An sg13_lv_nmos at zero gate voltage leaks 0.5 nA (0.15/0.13 um) to 2.2 nA (0.15/10 um) at fast with 0.35 V across it, far above the 20 to 30 pA that it must copy, so the diode never reaches a positive gate voltage. Not kept.
+   * - Input device reshaped at equal area (12/2.24 um to 48/0.56 um), and at a smaller tail current
+     - 24/1.12 um is the minimum at 27 um2 (26 pA; 12/2.24 um gives 34 pA, 48/0.56 um 33 pA). 24/0.75 um gives 22 pA at two thirds of the area, which the matching budget does not allow. Half the tail current gives 13 pA but slows a comparator whose ramp trip already misses its budget. Not kept.
+
+The row stays open at 28.2 pA. A gate-current sink that works at fast needs
+a device that is held below its threshold by a loop, for example a PMOS from
+node X to ground whose gate a slow amplifier sets so that a replica's gate
+node sits at V_REF, and that loop needs its own stability and start-up work.
+A thick-oxide input pair, which has no gate tunnelling in the kit, lies
+outside the sg13_lv devices that the specification names.
+
+Note that the off-state NMOS halves of S2 and S3 leak about 0.3 nA each at
+fast, from V_H into plate A and from plate A into V_L. They cancel while the
+plate sits at the mid level of V_H and V_L, which is where node X sits at
+the centre of the window, and away from it the difference pulls the node
+back towards the mid level, with a time constant estimated at about 0.2 s
+at fast from the measured off currents.
 
 3. Decoder
 ==========
@@ -261,3 +298,15 @@ runs passed the 30-minute limit, and at the default tolerances the runs at tt
 and slow stopped in ngspice just after the release. The start-up bench now
 holds the bias and its loads alone, and the release bench counts the start-up
 events of the whole converter after a 1 us ramp.
+
+4.5 Node current read during a transient
+----------------------------------------
+
+The first node-current bench read the current into each node 2 us after
+RESET_N rose and gave 32.7 pA at fast for the first converter and -4.7 pA
+after the well changes, against 55 pA and 28 pA from the operating point.
+The bias still creeps at that time, and about 240 fF of gate capacitance
+between node X and the tail turns a creep of 0.1 mV/us into 25 pA of
+displacement current. The bench now takes the operating point with the bias
+and the event latch started from their running states, and fails if the bias
+is not running, the decoder is not idle or a strobe is high.
