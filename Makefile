@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all check unit signoff pending triangle sim fullscale catchup hold crossings clean
+.PHONY: all check unit signoff pending triangle sim fullscale catchup hold crossings mismatch clean
 
 all: check
 
@@ -54,6 +54,11 @@ catchup:
 hold:
 	mkdir -p doc/records
 	set -o pipefail; signoff sim records/records.toml hold --corner fast | tee doc/records/hold.txt
+
+mismatch:
+	mkdir -p doc/records
+	set -o pipefail; signoff sim records/records.toml triangle --corner tt --samples 30 -j 4 \
+	    | tee doc/records/mismatch_triangle.txt
 
 CROSSINGS       := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
 CROSSING_BENCHES := comparator decoder startup nodecurrent
