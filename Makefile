@@ -5,8 +5,12 @@ SHELL    := /bin/bash
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
+KLAYOUT  ?= klayout
+LAYOUTS  := build/gds/comparator.gds
 
-.PHONY: all check unit signoff pending triangle sim fullscale catchup hold clean
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all check unit signoff pending layout triangle sim fullscale catchup hold clean
 
 all: check
 
@@ -28,6 +32,16 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p $(@D)
+	COMPARATOR_GDS=$@ $(KLAYOUT) -zz -r $<
 
 # ----------------------------------------------------------------------------
 # Single benches while designing

@@ -66,17 +66,4 @@ xshort  stage1  RST     mirror  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1      $ mi
 xclr2   stage2  rst_b   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.5u  ng=1      $ stronger than xdrva
 xclr3   stage3  RST     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.5u  ng=1      $ pulls stage3 low in a few ns
 
-* wire estimates
-cw_tail    tail    VSS  5f
-cw_mirror  mirror  VSS  5f
-cw_stage1  stage1  VSS  5f
-cw_gain1   gain1   VSS  5f
-cw_gain2   gain2   VSS  5f
-cw_gain3   gain3   VSS  5f
-cw_replica replica VSS  5f
-cw_stage2  stage2  VSS  5f
-cw_stage3  stage3  VSS  5f
-cw_out_b   out_b   VSS  5f
-cw_rst_b   rst_b   VSS  5f
-
 .ends comparator

@@ -1,0 +1,368 @@
+# ============================================================================
+# comparator.py -- continuous-time comparator layout
+# ============================================================================
+# Run as: klayout -zz -r layout/comparator.py  (KLAYOUT_PATH set to the kit)
+
+import os
+import pya
+
+OUTPUT = os.environ.get("COMPARATOR_GDS", "build/gds/comparator.gds")
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":  (1, 0),
+    "poly":   (5, 0),
+    "cont":   (6, 0),
+    "metal1": (8, 0),
+    "psd":    (14, 0),
+    "nwell":  (31, 0),
+    "via1":   (19, 0),
+    "metal2": (10, 0),
+    "via2":   (29, 0),
+    "metal3": (30, 0),
+    "via3":   (49, 0),
+    "metal4": (50, 0),
+}
+TEXT_PURPOSE = 25
+
+CONTACT      = 0.16
+VIA          = 0.19
+PAD          = 0.29   # Metal1 around a stacked contact and Via1
+STACK_PAD    = 0.40   # Metal2 and Metal3 pads in a via stack, for their minimum area
+WIRE         = 0.30   # stubs and tracks on Metal2 to Metal4
+GATE_GAP     = 0.29   # gate contact from the active edge, clear of the drain Metal1
+TRACK_PITCH  = 0.70
+PIN_PITCH    = 0.65   # between stubs of one row, which all run side by side
+RAIL         = 1.00
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("comparator")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, TEXT_PURPOSE)).insert(pya.DText(text, x, y))
+
+
+# ----------------------------------------------------------------------------
+# Kit PCells
+# ----------------------------------------------------------------------------
+
+variants = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+        variants[key] = cell
+    return variants[key]
+
+
+def shapes_of(cell, layer):
+    found = []
+    for shape in cell.begin_shapes_rec(index[layer]):
+        found.append(shape.shape().dbox.transformed(shape.dtrans()))
+    return found
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+# ----------------------------------------------------------------------------
+# Rows and channel
+# ----------------------------------------------------------------------------
+# Devices sit in two rows on either side of one routing channel. Every pin
+# leaves its device towards the channel on its own vertical stub (Metal2
+# from the lower row, Metal4 from the upper row) and lands on its net's
+# Metal3 track, so stubs of the two rows never meet.
+
+pins = []  # (row, net, x, y)
+
+
+class Row:
+    def __init__(self, name, direction, edge):
+        self.name = name
+        self.direction = direction  # +1: channel above the row, -1: below it
+        self.edge = edge            # y of the active edges that face the channel
+        self.x = 0.0
+
+    def toward(self, distance):
+        return self.edge + self.direction * distance
+
+
+def gate_pad(centre, half, left, right, edge, side):
+    """Poly, contact and Metal1 on a gate's end beyond the active edge."""
+    near, far = edge + side * (GATE_GAP - 0.07), edge + side * (GATE_GAP + CONTACT + 0.07)
+    rect("poly", left, edge, right, far)
+    rect("poly", centre - half, near, centre + half, far)
+    contact_y = edge + side * (GATE_GAP + CONTACT / 2)
+    square("cont", centre, contact_y, CONTACT)
+    rect("metal1", centre - PAD / 2, contact_y - side * PAD / 2, centre + PAD / 2, contact_y + side * (PAD / 2 + 0.04))
+    return contact_y
+
+
+def device(row, kind, w, l, ng, columns, gates, rail, rail_y, gap=1.0, jogs=None, column_jogs=None):
+    """Place one PCell at the row's cursor and wire its columns and gates.
+
+    A column or gate on the rail net is joined to the rail on Metal1. A net
+    ending in * goes to the rail and to the channel. Other nets become pins.
+    """
+    cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    active = pya.DBox()
+    for box in shapes_of(cell, "activ"):
+        active += box
+    x = round(row.x + gap - active.left, 3)
+    y = round(row.edge - (active.top if row.direction > 0 else active.bottom), 3)
+    place(cell, x, y)
+    active = active.moved(x, y)
+
+    contacts = sorted({round((box.left + box.right) / 2, 3) + x for box in shapes_of(cell, "cont")})
+    polys = sorted({(round(box.left, 3) + x, round(box.right, 3) + x) for box in shapes_of(cell, "poly")})
+    if len(contacts) != len(columns) or len(polys) != len(gates):
+        raise RuntimeError(f"{kind} {w}/{l}: {len(contacts)} columns and {len(polys)} gates drawn")
+    channel_edge = active.top if row.direction > 0 else active.bottom
+    rail_edge = active.bottom if row.direction > 0 else active.top
+    middle = (active.top + active.bottom) / 2
+
+    # source and drain columns
+    column_jogs = column_jogs or {}
+    for number, (centre, net) in enumerate(zip(contacts, columns)):
+        if net is None:
+            rect("metal1", centre - 0.08, middle - 0.31, centre + 0.08, middle + 0.31)
+            continue
+        both = net.endswith("*")
+        net = net.rstrip("*")
+        if net == rail:
+            rect("metal1", centre - 0.08, middle, centre + 0.08, rail_y - row.direction * 0.1)
+        if net != rail or both:
+            pin_y = channel_edge - row.direction * 0.15
+            shift = column_jogs.get(number, 0.0)
+            rect("metal1", min(centre, centre + shift) - PAD / 2, channel_edge + row.direction * 0.005,
+                 max(centre, centre + shift) + PAD / 2, channel_edge - row.direction * 0.33)
+            pins.append((row, net, centre + shift, pin_y))
+
+    # gates
+    jogs = jogs or {}
+    for number, ((left, right), net) in enumerate(zip(polys, gates)):
+        centre = (left + right) / 2
+        half = max(0.15, (right - left) / 2)
+        if net == rail:
+            contact_y = gate_pad(centre, half, left, right, rail_edge, -row.direction)
+            rect("metal1", centre - PAD / 2, contact_y, centre + PAD / 2, rail_y - row.direction * 0.1)
+            continue
+        contact_y = gate_pad(centre, half, left, right, channel_edge, row.direction)
+        shift = jogs.get(number, 0.0)
+        if shift:
+            rect("metal1", centre, contact_y - PAD / 2, centre + shift, contact_y + PAD / 2)
+            rect("metal1", centre + shift - PAD / 2, contact_y - PAD / 2, centre + shift + PAD / 2, contact_y + PAD / 2)
+        pins.append((row, net, centre + shift, contact_y))
+
+    row.x = active.right
+    return active
+
+
+def rail_pin(row, net, x, y):
+    """A pin on a rail, whose stub crosses its row to the channel."""
+    pins.append((row, net, x, y))
+
+
+def route(tracks):
+    """Stubs from every pin to its net's track, and the tracks themselves."""
+    for row in {pin[0] for pin in pins}:
+        spots = sorted(pin[2] for pin in pins if pin[0] is row)
+        for a, b in zip(spots, spots[1:]):
+            if b - a < PIN_PITCH - 1e-6:
+                raise RuntimeError(f"pins of the {row.name} row at x = {a:.3f} and {b:.3f} are too close")
+    spans = {}
+    for net, track_y in tracks.items():
+        xs = [pin[2] for pin in pins if pin[1] == net]
+        if len(xs) < 2:
+            raise RuntimeError(f"net {net} has {len(xs)} pins")
+        spans[net] = (min(xs) - WIRE / 2, max(xs) + WIRE / 2)
+        rect("metal3", spans[net][0], track_y - WIRE / 2, spans[net][1], track_y + WIRE / 2)
+    for row, net, x, y in pins:
+        if net not in tracks:
+            raise RuntimeError(f"net {net} has no track")
+        track_y = tracks[net]
+        square("via1", x, y, VIA)
+        if row.direction > 0:
+            rect("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, track_y + WIRE / 2)
+            square("via2", x, track_y, VIA)
+        else:
+            square("metal2", x, y, STACK_PAD)
+            square("via2", x, y, VIA)
+            square("metal3", x, y, STACK_PAD)
+            square("via3", x, y, VIA)
+            rect("metal4", x - WIRE / 2, y + WIRE / 2, x + WIRE / 2, track_y - WIRE / 2)
+            square("via3", x, track_y, VIA)
+    return spans
+
+
+def taps(kind, x0, y0, x1, y1):
+    """A tap strip from the kit, width along x and length along y."""
+    cell = pcell(kind, w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u")
+    place(cell, x0, y0)
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+TRACKS = ["VDD", "VBP", "tail", "INP", "INM", "replica", "stage2", "rst_b", "OUT",
+          "out_b", "stage3", "RST", "stage1", "mirror"]
+PORTS = ["INP", "INM", "OUT", "RST", "VBP"]
+
+lower = Row("lower", +1, 0.0)
+channel_bottom = lower.toward(GATE_GAP + CONTACT + 0.9)
+track_y = {net: round(channel_bottom + TRACK_PITCH * (number + 0.5), 3) for number, net in enumerate(TRACKS)}
+channel_top = channel_bottom + TRACK_PITCH * len(TRACKS)
+upper = Row("upper", -1, round(channel_top + GATE_GAP + CONTACT + 0.9, 3))
+
+vss_rail = lower.edge - 1.0 - 0.6   # top of the VSS rail, under the 1 um mirror units
+pair_height = 6.0
+tail_bar = upper.edge + pair_height + 0.45
+vdd_rail = upper.edge + 2.0 + 0.6   # bottom of the VDD rail, over the 2 um tail fingers
+
+# ----------------------------------------------------------------------------
+# Lower row: NMOS on the substrate
+# ----------------------------------------------------------------------------
+
+lower.x = 2.0
+
+# mirror, units d A B B A d, 1 um wide each
+# xdiode and xcopy are two units each, with the drains facing the centre
+# pair so that the row is symmetric in current too.
+device(lower, "nmos", 1, 9, 1, ["VSS", "VSS"], ["VSS"], "VSS", vss_rail, gap=0.0)
+device(lower, "nmos", 1, 9, 1, ["VSS", "mirror"], ["mirror"], "VSS", vss_rail, gap=0.6)
+device(lower, "nmos", 1, 9, 1, ["VSS", "stage1"], ["mirror"], "VSS", vss_rail, gap=0.6)
+device(lower, "nmos", 1, 9, 1, ["stage1", "VSS"], ["mirror"], "VSS", vss_rail, gap=0.6)
+device(lower, "nmos", 1, 9, 1, ["mirror", "VSS"], ["mirror"], "VSS", vss_rail, gap=0.6)
+device(lower, "nmos", 1, 9, 1, ["VSS", "VSS"], ["VSS"], "VSS", vss_rail, gap=0.6)
+
+# reset short across the first stage
+# Its columns are closer than two stubs, so the mirror pin moves left.
+device(lower, "nmos", 0.15, 0.13, 1, ["mirror", "stage1"], ["RST"], "VSS", vss_rail, gap=2.0,
+       jogs={0: 1.0}, column_jogs={0: -0.6})
+
+# gain-limiting stack, four fingers in series
+device(lower, "nmos", 0.6, 10, 4, ["stage1", None, None, None, "mirror"], ["VDD"] * 4, "VSS", vss_rail, gap=2.0)
+
+# replica, second and third stages
+device(lower, "nmos", 0.15, 3, 1, ["VSS", "replica"], ["mirror"], "VSS", vss_rail, gap=1.5)
+device(lower, "nmos", 0.3, 3, 2, ["VSS", "stage2", "VSS"], ["stage1", "stage1"], "VSS", vss_rail, gap=1.5)
+device(lower, "nmos", 0.15, 3, 1, ["VSS", "stage3"], ["mirror"], "VSS", vss_rail, gap=1.5)
+device(lower, "nmos", 0.3, 0.5, 1, ["VSS", "stage3"], ["RST"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
+
+# output inverters and reset inverter
+device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "out_b"], ["stage3"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
+device(lower, "nmos", 0.3, 0.13, 1, ["VSS", "OUT"], ["out_b"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
+device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "rst_b"], ["RST"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
+lower_end = lower.x
+
+# ----------------------------------------------------------------------------
+# Upper row: input pair in its own well
+# ----------------------------------------------------------------------------
+# Fingers run dummy A A B B B B A A dummy, A on INP and B on INM, so both
+# devices share one centroid. The common source is the well's tie too.
+
+upper.x = 2.0
+pair = device(upper, "pmos", 60, 1.12, 10,
+              ["tail", "tail", "mirror", "tail", "stage1", "tail*", "stage1", "tail", "mirror", "tail", "tail"],
+              ["tail", "INP", "INP", "INM", "INM", "INM", "INM", "INP", "INP", "tail"],
+              "tail", tail_bar, gap=0.0)
+rect("metal1", pair.left - 0.3, tail_bar, pair.right + 0.3, tail_bar + RAIL)
+for fraction in (0.25, 0.75):
+    x = round(pair.left + fraction * pair.width() - 0.5, 2)
+    taps("ntap1", x, tail_bar, x + 1.0, tail_bar + RAIL)
+pair_well = pya.DBox(pair.left - 1.0, pair.bottom - 0.31, pair.right + 1.0, tail_bar + RAIL + 0.6)
+rect("nwell", pair_well.left, pair_well.bottom, pair_well.right, pair_well.top)
+
+# ----------------------------------------------------------------------------
+# Upper row: PMOS on VDD
+# ----------------------------------------------------------------------------
+
+# The two wells sit 2.5 um apart because they are at different potentials.
+upper.x = pair_well.right + 2.5 + 1.0
+vdd_start = upper.x
+
+# tail, eleven bias units as fingers
+device(upper, "pmos", 22, 4, 11, ["VDD", "tail"] * 6, ["VBP"] * 11, "VDD", vdd_rail, gap=0.0)
+
+# VDD down to the channel for the gain stack
+rail_pin(upper, "VDD", upper.x + 0.75, vdd_rail + RAIL / 2)
+
+# replica load and second-stage loads
+device(upper, "pmos", 0.3, 1, 1, ["VDD", "replica"], ["replica"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
+device(upper, "pmos", 0.6, 1, 2, ["VDD", "stage2", "VDD"], ["replica", "replica"], "VDD", vdd_rail, gap=1.5)
+
+# third stage and stage2 clear
+device(upper, "pmos", 0.3, 1, 1, ["VDD", "stage3"], ["stage2"], "VDD", vdd_rail, gap=1.5)
+device(upper, "pmos", 0.3, 0.5, 1, ["VDD", "stage2"], ["rst_b"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
+
+# output inverters and reset inverter
+device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "out_b"], ["stage3"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
+device(upper, "pmos", 0.6, 0.13, 1, ["VDD", "OUT"], ["out_b"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
+device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
+upper_end = upper.x
+
+rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
+x = vdd_start
+while x + 1.0 < upper_end:
+    taps("ntap1", round(x, 2), vdd_rail, round(x, 2) + 1.0, vdd_rail + RAIL)
+    x += 12.0
+vdd_well = pya.DBox(vdd_start - 1.0, upper.edge - 0.31, upper_end + 1.0, vdd_rail + RAIL + 0.6)
+rect("nwell", vdd_well.left, vdd_well.bottom, vdd_well.right, vdd_well.top)
+
+# ----------------------------------------------------------------------------
+# Channel and ports
+# ----------------------------------------------------------------------------
+
+spans = route(track_y)
+for net in PORTS:
+    label("metal3", net, spans[net][0] + WIRE / 2, track_y[net])
+
+# VBN has no device inside, so its port is a short labelled piece of Metal3.
+vbn_y = track_y["VBP"]
+rect("metal3", 0.4, vbn_y - WIRE / 2, 1.4, vbn_y + WIRE / 2)
+label("metal3", "VBN", 0.9, vbn_y)
+
+# ----------------------------------------------------------------------------
+# Substrate ring on VSS
+# ----------------------------------------------------------------------------
+
+right = max(lower_end, upper_end + 1.0) + 2.0
+ceiling = max(pair_well.top, vdd_well.top) + 1.0
+floor = vss_rail - RAIL
+rect("metal1", 0.0, floor, right, vss_rail)
+taps("ptap1", 0.0, floor, right, vss_rail)
+taps("ptap1", -RAIL, floor, 0.0, ceiling + RAIL)
+taps("ptap1", right, floor, right + RAIL, ceiling + RAIL)
+taps("ptap1", 0.0, ceiling, right, ceiling + RAIL)
+for x0 in (-RAIL, right):
+    rect("metal1", x0, floor, x0 + RAIL, ceiling + RAIL)
+rect("metal1", -RAIL, ceiling, right + RAIL, ceiling + RAIL)
+label("metal1", "VSS", right / 2, floor + RAIL / 2)
+label("metal1", "VDD", (vdd_start + upper_end) / 2, vdd_rail + RAIL / 2)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"comparator: {box.width():.2f} um x {box.height():.2f} um, {len(pins)} pins, written to {OUTPUT}")
