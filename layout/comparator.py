@@ -32,9 +32,10 @@ CONTACT      = 0.16
 VIA          = 0.19
 PAD          = 0.29   # Metal1 around a stacked contact and Via1
 STACK_PAD    = 0.40   # Metal2 and Metal3 pads in a via stack, for their minimum area
-WIRE         = 0.30   # stubs and tracks on Metal2 to Metal4
+WIRE         = 0.21   # stubs and tracks on Metal2 to Metal4
+END          = 0.15   # a stub or track beyond its last via
 GATE_GAP     = 0.29   # gate contact from the active edge, clear of the drain Metal1
-TRACK_PITCH  = 0.70
+TRACK_PITCH  = 0.60
 PIN_PITCH    = 0.65   # between stubs of one row, which all run side by side
 RAIL         = 1.00
 
@@ -179,41 +180,148 @@ def device(row, kind, w, l, ng, columns, gates, rail, rail_y, gap=1.0, jogs=None
     return active
 
 
+# ----------------------------------------------------------------------------
+# Upright fingers
+# ----------------------------------------------------------------------------
+# The long matched and series devices of the lower row stand on end, so that
+# the row stays short and the first-stage nets stay short with it.
+
+
+def finger(kind, w, l, x, top_y):
+    """Place an upright finger; return its active, gate poly and the Metal1 of its two ends."""
+    cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng="1")
+    active = pya.DBox()
+    for box in shapes_of(cell, "activ"):
+        active += box
+    turn = pya.DTrans(1, False, round(x + active.top, 3), round(top_y - active.right, 3))
+    top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+    active = turn * active
+    poly = pya.DBox()
+    for box in shapes_of(cell, "poly"):
+        poly += turn * box
+    ends = sorted((turn * box for box in shapes_of(cell, "metal1")), key=lambda box: box.bottom)
+    return active, poly, ends[-1], ends[0]
+
+
+def mirror_block(row, x0, rail_y):
+    """xdiode and xcopy as units d A B B A d, drains up and sources down."""
+    edge = row.edge
+    units = []
+    x = x0 + 0.6
+    for kind in ["dummy", "A", "B", "B", "A", "dummy"]:
+        units.append((kind, *finger("nmos", 1, 9, x, edge)))
+        x = units[-1][1].right + 0.6
+    left_a, right_a = units[1][1], units[4][1]
+    bar = edge + 0.3
+
+    # sources
+    for kind, active, poly, upper_end, lower_end in units:
+        rect("metal1", active.left, rail_y - 0.1, active.right, lower_end.top)
+
+    # gates of A and B joined in poly, tied to the mirror bar
+    for (_, one, poly, _, _), (_, other, _, _, _) in zip(units[1:4], units[2:5]):
+        rect("poly", one.right, poly.bottom, other.left, poly.top)
+        centre = (one.right + other.left) / 2
+        contact_y = poly.top - 0.15
+        square("cont", centre, contact_y, CONTACT)
+        rect("metal1", centre - 0.1, contact_y - 0.13, centre + 0.1, bar + 0.3)
+    rect("metal1", left_a.left, bar, right_a.right, bar + 0.3)
+
+    # drains: A on the bar, B to the channel
+    for kind, active, poly, upper_end, lower_end in units:
+        centre = (active.left + active.right) / 2
+        if kind == "A":
+            rect("metal1", active.left, upper_end.bottom, active.right, bar + 0.3)
+        elif kind == "B":
+            rect("metal1", centre - PAD / 2, edge + 0.005, centre + PAD / 2, edge - 0.33)
+            pins.append((row, "stage1", centre, edge - 0.15))
+    middle = (units[2][1].right + units[3][1].left) / 2
+    pins.append((row, "mirror", middle, bar + 0.15))
+
+    # dummies, drain, gate and source on VSS through an outer strip
+    for (kind, active, poly, upper_end, lower_end), side in ((units[0], -1), (units[5], +1)):
+        outer = active.left if side < 0 else active.right
+        gate_y = (poly.top + poly.bottom) / 2
+        rect("poly", outer, gate_y - 0.15, outer + side * 0.52, gate_y + 0.15)
+        square("cont", outer + side * 0.37, gate_y, CONTACT)
+        rect("metal1", outer + side * 0.22, rail_y - 0.1, outer + side * 0.52, upper_end.top)
+        rect("metal1", min(outer + side * 0.52, active.left), upper_end.bottom,
+             max(outer + side * 0.52, active.right), upper_end.top)
+    return units[5][1].right + 0.52
+
+
+def gain_block(row, x0):
+    """Four upright fingers in series, their gates joined in poly to VDD."""
+    edge = row.edge
+    fingers = [finger("nmos", 0.15, 10, x0 + number * 1.0, edge) for number in range(4)]
+    (first, poly, _, _), (last, last_poly, _, _) = fingers[0], fingers[-1]
+
+    # series joins: bottoms 1-2, tops 2-3, bottoms 3-4
+    for (one, _, one_top, one_bottom), (other, _, other_top, other_bottom), end in zip(
+            fingers, fingers[1:], ["bottom", "top", "bottom"]):
+        a, b = (one_bottom, other_bottom) if end == "bottom" else (one_top, other_top)
+        rect("metal1", a.left, a.bottom, b.right, a.top)
+
+    # stage1 on the first top, mirror on the last
+    for active, net in ((first, "stage1"), (last, "mirror")):
+        centre = (active.left + active.right) / 2
+        rect("metal1", centre - PAD / 2, edge + 0.005, centre + PAD / 2, edge - 0.33)
+        pins.append((row, net, centre, edge - 0.15))
+
+    # gates
+    rect("poly", poly.left, poly.bottom, last_poly.right, poly.top)
+    contact_x = last.right + 0.55
+    contact_y = poly.top - 0.15
+    rect("poly", last_poly.right - 0.1, contact_y - 0.15, contact_x + 0.15, contact_y + 0.15)
+    square("cont", contact_x, contact_y, CONTACT)
+    rect("metal1", contact_x - 0.1, contact_y - 0.13, contact_x + 0.1, edge + 0.4)
+    rect("metal1", contact_x - PAD / 2, edge + 0.255, contact_x + PAD / 2, edge + 0.585)
+    pins.append((row, "VDD", contact_x, edge + 0.42))
+    return contact_x + 0.15
+
+
 def rail_pin(row, net, x, y):
     """A pin on a rail, whose stub crosses its row to the channel."""
     pins.append((row, net, x, y))
 
 
-def route(tracks):
+def route(slots):
     """Stubs from every pin to its net's track, and the tracks themselves."""
     for row in {pin[0] for pin in pins}:
         spots = sorted(pin[2] for pin in pins if pin[0] is row)
         for a, b in zip(spots, spots[1:]):
             if b - a < PIN_PITCH - 1e-6:
                 raise RuntimeError(f"pins of the {row.name} row at x = {a:.3f} and {b:.3f} are too close")
-    spans = {}
-    for net, track_y in tracks.items():
-        xs = [pin[2] for pin in pins if pin[1] == net]
-        if len(xs) < 2:
-            raise RuntimeError(f"net {net} has {len(xs)} pins")
-        spans[net] = (min(xs) - WIRE / 2, max(xs) + WIRE / 2)
-        rect("metal3", spans[net][0], track_y - WIRE / 2, spans[net][1], track_y + WIRE / 2)
+    spans, tracks = {}, {}
+    for track_y, nets in slots:
+        taken = []
+        for net in nets:
+            xs = [pin[2] for pin in pins if pin[1] == net]
+            if len(xs) < 2:
+                raise RuntimeError(f"net {net} has {len(xs)} pins")
+            span = (min(xs) - END, max(xs) + END)
+            for other in taken:
+                if span[0] < other[1] + 0.4 and other[0] < span[1] + 0.4:
+                    raise RuntimeError(f"net {net} overlaps another track at y = {track_y}")
+            taken.append(span)
+            spans[net], tracks[net] = span, track_y
+            rect("metal3", span[0], track_y - WIRE / 2, span[1], track_y + WIRE / 2)
     for row, net, x, y in pins:
         if net not in tracks:
             raise RuntimeError(f"net {net} has no track")
         track_y = tracks[net]
         square("via1", x, y, VIA)
         if row.direction > 0:
-            rect("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, track_y + WIRE / 2)
+            rect("metal2", x - WIRE / 2, y - END, x + WIRE / 2, track_y + END)
             square("via2", x, track_y, VIA)
         else:
             square("metal2", x, y, STACK_PAD)
             square("via2", x, y, VIA)
             square("metal3", x, y, STACK_PAD)
             square("via3", x, y, VIA)
-            rect("metal4", x - WIRE / 2, y + WIRE / 2, x + WIRE / 2, track_y - WIRE / 2)
+            rect("metal4", x - WIRE / 2, y + END, x + WIRE / 2, track_y - END)
             square("via3", x, track_y, VIA)
-    return spans
+    return spans, tracks
 
 
 def taps(kind, x0, y0, x1, y1):
@@ -225,45 +333,43 @@ def taps(kind, x0, y0, x1, y1):
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
+# Track slots from the bottom of the channel up, each shared by nets that
+# do not overlap along x. The slot next to stage1 holds only RST, which is
+# static while the comparator decides, so the first stage sees no Miller
+# coupling from the later stages.
 
-TRACKS = ["VDD", "VBP", "tail", "INP", "INM", "replica", "stage2", "rst_b", "OUT",
-          "out_b", "stage3", "RST", "stage1", "mirror"]
+SLOTS = [
+    ["stage1", "stage3", "VBP"],
+    ["RST"],
+    ["INM", "VDD", "stage2", "OUT"],
+    ["tail"],
+    ["mirror", "out_b"],
+    ["INP", "replica", "rst_b"],
+]
 PORTS = ["INP", "INM", "OUT", "RST", "VBP"]
 
 lower = Row("lower", +1, 0.0)
-channel_bottom = lower.toward(GATE_GAP + CONTACT + 0.9)
-track_y = {net: round(channel_bottom + TRACK_PITCH * (number + 0.5), 3) for number, net in enumerate(TRACKS)}
-channel_top = channel_bottom + TRACK_PITCH * len(TRACKS)
-upper = Row("upper", -1, round(channel_top + GATE_GAP + CONTACT + 0.9, 3))
+channel_bottom = lower.toward(GATE_GAP + CONTACT + 0.5)
+slots = [(round(channel_bottom + TRACK_PITCH * (number + 0.5), 3), nets) for number, nets in enumerate(SLOTS)]
+channel_top = channel_bottom + TRACK_PITCH * len(SLOTS)
+upper = Row("upper", -1, round(channel_top + GATE_GAP + CONTACT + 0.5, 3))
 
-vss_rail = lower.edge - 1.0 - 0.6   # top of the VSS rail, under the 1 um mirror units
+vss_rail = lower.edge - 10.88 - 0.6  # top of the VSS rail, under the upright gain fingers
 pair_height = 6.0
 tail_bar = upper.edge + pair_height + 0.45
-vdd_rail = upper.edge + 2.0 + 0.6   # bottom of the VDD rail, over the 2 um tail fingers
+vdd_rail = upper.edge + 2.0 + 0.6    # bottom of the VDD rail, over the 2 um tail fingers
 
 # ----------------------------------------------------------------------------
 # Lower row: NMOS on the substrate
 # ----------------------------------------------------------------------------
 
-lower.x = 2.0
-
-# mirror, units d A B B A d, 1 um wide each
-# xdiode and xcopy are two units each, with the drains facing the centre
-# pair so that the row is symmetric in current too.
-device(lower, "nmos", 1, 9, 1, ["VSS", "VSS"], ["VSS"], "VSS", vss_rail, gap=0.0)
-device(lower, "nmos", 1, 9, 1, ["VSS", "mirror"], ["mirror"], "VSS", vss_rail, gap=0.6)
-device(lower, "nmos", 1, 9, 1, ["VSS", "stage1"], ["mirror"], "VSS", vss_rail, gap=0.6)
-device(lower, "nmos", 1, 9, 1, ["stage1", "VSS"], ["mirror"], "VSS", vss_rail, gap=0.6)
-device(lower, "nmos", 1, 9, 1, ["mirror", "VSS"], ["mirror"], "VSS", vss_rail, gap=0.6)
-device(lower, "nmos", 1, 9, 1, ["VSS", "VSS"], ["VSS"], "VSS", vss_rail, gap=0.6)
+lower.x = mirror_block(lower, 1.0, vss_rail)
+lower.x = gain_block(lower, lower.x + 1.5)
 
 # reset short across the first stage
 # Its columns are closer than two stubs, so the mirror pin moves left.
 device(lower, "nmos", 0.15, 0.13, 1, ["mirror", "stage1"], ["RST"], "VSS", vss_rail, gap=2.0,
        jogs={0: 1.0}, column_jogs={0: -0.6})
-
-# gain-limiting stack, four fingers in series
-device(lower, "nmos", 0.6, 10, 4, ["stage1", None, None, None, "mirror"], ["VDD"] * 4, "VSS", vss_rail, gap=2.0)
 
 # replica, second and third stages
 device(lower, "nmos", 0.15, 3, 1, ["VSS", "replica"], ["mirror"], "VSS", vss_rail, gap=1.5)
@@ -303,11 +409,8 @@ rect("nwell", pair_well.left, pair_well.bottom, pair_well.right, pair_well.top)
 upper.x = pair_well.right + 2.5 + 1.0
 vdd_start = upper.x
 
-# tail, eleven bias units as fingers
-device(upper, "pmos", 22, 4, 11, ["VDD", "tail"] * 6, ["VBP"] * 11, "VDD", vdd_rail, gap=0.0)
-
 # VDD down to the channel for the gain stack
-rail_pin(upper, "VDD", upper.x + 0.75, vdd_rail + RAIL / 2)
+rail_pin(upper, "VDD", upper.x + 0.5, vdd_rail + RAIL / 2)
 
 # replica load and second-stage loads
 device(upper, "pmos", 0.3, 1, 1, ["VDD", "replica"], ["replica"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
@@ -321,6 +424,9 @@ device(upper, "pmos", 0.3, 0.5, 1, ["VDD", "stage2"], ["rst_b"], "VDD", vdd_rail
 device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "out_b"], ["stage3"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 device(upper, "pmos", 0.6, 0.13, 1, ["VDD", "OUT"], ["out_b"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
+
+# tail, eleven bias units as fingers
+device(upper, "pmos", 22, 4, 11, ["VDD", "tail"] * 6, ["VBP"] * 11, "VDD", vdd_rail, gap=2.0)
 upper_end = upper.x
 
 rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
@@ -335,9 +441,9 @@ rect("nwell", vdd_well.left, vdd_well.bottom, vdd_well.right, vdd_well.top)
 # Channel and ports
 # ----------------------------------------------------------------------------
 
-spans = route(track_y)
+spans, track_y = route(slots)
 for net in PORTS:
-    label("metal3", net, spans[net][0] + WIRE / 2, track_y[net])
+    label("metal3", net, spans[net][0] + END, track_y[net])
 
 # VBN has no device inside, so its port is a short labelled piece of Metal3.
 vbn_y = track_y["VBP"]
