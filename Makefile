@@ -43,6 +43,10 @@ build/gds/comparator.gds: layout/comparator.py
 	mkdir -p $(@D)
 	COMPARATOR_GDS=$@ $(KLAYOUT) -zz -r $<
 
+# The picture is committed; remake it after a layout change.
+doc/plots/comparator_layout.png: doc/plots/comparator_layout_plot.py build/gds/comparator.gds
+	COMPARATOR_GDS=build/gds/comparator.gds COMPARATOR_PNG=$@ $(KLAYOUT) -zz -r $<
+
 # ----------------------------------------------------------------------------
 # Single benches while designing
 # ----------------------------------------------------------------------------

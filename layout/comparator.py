@@ -340,7 +340,7 @@ def taps(kind, x0, y0, x1, y1):
 
 SLOTS = [
     ["stage1", "stage3", "VBP"],
-    ["RST"],
+    ["RST", "VDD right"],
     ["INM", "VDD", "stage2", "OUT"],
     ["tail"],
     ["mirror", "out_b"],
@@ -381,7 +381,20 @@ device(lower, "nmos", 0.3, 0.5, 1, ["VSS", "stage3"], ["RST"], "VSS", vss_rail, 
 device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "out_b"], ["stage3"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
 device(lower, "nmos", 0.3, 0.13, 1, ["VSS", "OUT"], ["out_b"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
 device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "rst_b"], ["RST"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
-lower_end = lower.x
+
+# five of the eleven tail units, in a VDD well of their own at the row's end
+# The other six sit in the upper row. Splitting the tail keeps both rows
+# near the same length.
+tail_rail = lower.edge - 2.0 - 0.6   # top of this VDD rail, under the 2 um fingers
+tail_start = lower.x + 2.0
+rail_pin(lower, "VDD right", tail_start + 0.5, tail_rail - RAIL / 2)
+tail_half = device(lower, "pmos", 10, 4, 5, ["VDD", "tail"] * 3, ["VBP"] * 5, "VDD", tail_rail, gap=3.5)
+rect("metal1", tail_start, tail_rail - RAIL, tail_half.right + 0.5, tail_rail)
+for fraction in (0.25, 0.75):
+    x = round(tail_half.left + fraction * tail_half.width() - 0.5, 2)
+    taps("ntap1", x, tail_rail - RAIL, x + 1.0, tail_rail)
+rect("nwell", tail_start - 1.0, tail_rail - RAIL - 0.6, tail_half.right + 1.0, lower.edge + 0.31)
+lower_end = lower.x + 1.0
 
 # ----------------------------------------------------------------------------
 # Upper row: input pair in its own well
@@ -425,8 +438,11 @@ device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "out_b"], ["stage3"], "VDD", vdd_rai
 device(upper, "pmos", 0.6, 0.13, 1, ["VDD", "OUT"], ["out_b"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 
-# tail, eleven bias units as fingers
-device(upper, "pmos", 22, 4, 11, ["VDD", "tail"] * 6, ["VBP"] * 11, "VDD", vdd_rail, gap=2.0)
+# tail, six of the eleven bias units as fingers
+tail_upper = device(upper, "pmos", 12, 4, 6, ["VDD", "tail"] * 3 + ["VDD"], ["VBP"] * 6, "VDD", vdd_rail, gap=2.0)
+
+# VDD for the lower tail well, taken down between a tail column and a gate
+rail_pin(upper, "VDD right", tail_upper.left + 0.15 + 4.38 + 1.095, vdd_rail + RAIL / 2)
 upper_end = upper.x
 
 rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
