@@ -6,9 +6,11 @@ comparator delay testbench
 .include ../ip/comparator.sp
 
 * bias unit current at each corner
-* The values are half the supply current of the bias cell (two equal
-* branches) when it fed this testbench's comparator schematic at tt, slow and
-* fast, so the tail sees the current it gets in the converter. The corners
+* The values are half the bias cell's supply current (two equal branches),
+* 396, 271 and 748 nA at tt, slow and fast. They were printed by
+* signoff sim signoff/comparator.toml delay --schematic at each corner with
+* this testbench's draft, which instanced the bias cell in place of ibias and
+* xdiode. The tail so sees the current it gets in the converter. The corners
 * are told apart by their supply.
 .param iunit={vdd < 1.1 ? 135n : (vdd > 1.3 ? 374n : 198n)}
 .csparam half={vdd/2}

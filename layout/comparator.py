@@ -1,7 +1,8 @@
 # ============================================================================
 # comparator.py -- continuous-time comparator layout
 # ============================================================================
-# Run as: klayout -zz -r layout/comparator.py  (KLAYOUT_PATH set to the kit)
+# KLayout finds the kit's PCells only with KLAYOUT_PATH set to the kit's
+# klayout folder, which the Makefile does.
 
 import os
 import pya
@@ -17,7 +18,6 @@ LAYERS = {
     "poly":   (5, 0),
     "cont":   (6, 0),
     "metal1": (8, 0),
-    "psd":    (14, 0),
     "nwell":  (31, 0),
     "via1":   (19, 0),
     "metal2": (10, 0),
@@ -146,9 +146,6 @@ def device(row, kind, w, l, ng, columns, gates, rail, rail_y, gap=1.0, jogs=None
     # source and drain columns
     column_jogs = column_jogs or {}
     for number, (centre, net) in enumerate(zip(contacts, columns)):
-        if net is None:
-            rect("metal1", centre - 0.08, middle - 0.31, centre + 0.08, middle + 0.31)
-            continue
         both = net.endswith("*")
         net = net.rstrip("*")
         if net == rail:
@@ -441,8 +438,9 @@ device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, 
 # tail, six of the eleven bias units as fingers
 tail_upper = device(upper, "pmos", 12, 4, 6, ["VDD", "tail"] * 3 + ["VDD"], ["VBP"] * 6, "VDD", vdd_rail, gap=2.0)
 
-# VDD for the lower tail well, taken down between a tail column and a gate
-rail_pin(upper, "VDD right", tail_upper.left + 0.15 + 4.38 + 1.095, vdd_rail + RAIL / 2)
+# VDD for the lower tail well, taken down halfway between the first tail
+# column and the next gate (column pitch 4.38 um at l = 4 um)
+rail_pin(upper, "VDD right", tail_upper.left + 0.15 + 4.38 + 4.38 / 4, vdd_rail + RAIL / 2)
 upper_end = upper.x
 
 rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
