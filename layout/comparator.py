@@ -321,6 +321,59 @@ def route(slots):
     return spans, tracks
 
 
+def clear_spots(row, candidates, count):
+    """The first candidates along x that keep a stub's distance from the row's pins."""
+    chosen = []
+    for x in candidates:
+        if all(abs(x - pin[2]) >= PIN_PITCH for pin in pins if pin[0] is row) and \
+                all(abs(x - other) >= PIN_PITCH for other in chosen):
+            chosen.append(x)
+        if len(chosen) == count:
+            return chosen
+    raise RuntimeError("no clear spot for a stub")
+
+
+def stacked_tail(x0, bottom, rail_top):
+    """Five tail fingers above the VDD rail, sources down to it."""
+    cell = pcell("pmos", w="10u", l="4u", ng="5")
+    active = pya.DBox()
+    for box in shapes_of(cell, "activ"):
+        active += box
+    x, y = round(x0 - active.left, 3), round(bottom - active.bottom, 3)
+    place(cell, x, y)
+    active = active.moved(x, y)
+    contacts = sorted({round((box.left + box.right) / 2, 3) + x for box in shapes_of(cell, "cont")})
+    polys = sorted({(round(box.left, 3) + x, round(box.right, 3) + x) for box in shapes_of(cell, "poly")})
+
+    # sources down, tail columns up to a bar
+    bar = active.top + 0.75
+    for number, centre in enumerate(contacts):
+        if number % 2 == 0:
+            rect("metal1", centre - 0.08, rail_top - 0.1, centre + 0.08, active.bottom + 0.05)
+        else:
+            rect("metal1", centre - 0.08, active.top - 0.05, centre + 0.08, bar + 0.1)
+    rect("metal1", contacts[1] - 0.08, bar, contacts[-1] + 0.08, bar + 0.3)
+
+    # gates joined in poly above the active
+    strip = active.top + 0.22
+    for left, right in polys:
+        rect("poly", left, active.top, right, strip + 0.3)
+    rect("poly", polys[0][0], strip, polys[-1][1], strip + 0.3)
+
+    # one stub for each net, VBP at the right end to keep its track short
+    along = [round(active.left + 0.05 * step, 3) for step in range(int(active.width() / 0.05))]
+    on_strip = [x for x in along if min(abs(x - centre) for centre in contacts[1::2]) > 0.45]
+    (vbp_x,) = clear_spots(upper, on_strip[::-1], 1)
+    pins.append((upper, "VBP", vbp_x, strip + 0.15))
+    on_bar = [x for x in along if contacts[1] <= x <= contacts[-1]]
+    (tail_x,) = clear_spots(upper, on_bar, 1)
+    contact_y = strip + 0.15
+    square("cont", vbp_x, contact_y, CONTACT)
+    rect("metal1", vbp_x - PAD / 2, contact_y - 0.165, vbp_x + PAD / 2, contact_y + 0.165)
+    pins.append((upper, "tail", tail_x, bar + 0.15))
+    return active
+
+
 def taps(kind, x0, y0, x1, y1):
     """A tap strip from the kit, width along x and length along y."""
     cell = pcell(kind, w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u")
@@ -331,17 +384,17 @@ def taps(kind, x0, y0, x1, y1):
 # Floorplan
 # ----------------------------------------------------------------------------
 # Track slots from the bottom of the channel up, each shared by nets that
-# do not overlap along x. The slot next to stage1 holds only RST, which is
-# static while the comparator decides, so the first stage sees no Miller
+# do not overlap along x. The slot next to stage1 holds INM and RST, which
+# are static while the comparator decides, so the first stage sees no Miller
 # coupling from the later stages.
 
 SLOTS = [
     ["stage1", "stage3", "VBP"],
-    ["RST", "VDD right"],
-    ["INM", "VDD", "stage2", "OUT"],
+    ["INM", "RST"],
+    ["INP", "VDD", "stage2", "OUT"],
     ["tail"],
     ["mirror", "out_b"],
-    ["INP", "replica", "rst_b"],
+    ["replica", "rst_b"],
 ]
 PORTS = ["INP", "INM", "OUT", "RST", "VBP"]
 
@@ -379,19 +432,7 @@ device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "out_b"], ["stage3"], "VSS", vss_ra
 device(lower, "nmos", 0.3, 0.13, 1, ["VSS", "OUT"], ["out_b"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
 device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "rst_b"], ["RST"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
 
-# five of the eleven tail units, in a VDD well of their own at the row's end
-# The other six sit in the upper row. Splitting the tail keeps both rows
-# near the same length.
-tail_rail = lower.edge - 2.0 - 0.6   # top of this VDD rail, under the 2 um fingers
-tail_start = lower.x + 2.0
-rail_pin(lower, "VDD right", tail_start + 0.5, tail_rail - RAIL / 2)
-tail_half = device(lower, "pmos", 10, 4, 5, ["VDD", "tail"] * 3, ["VBP"] * 5, "VDD", tail_rail, gap=3.5)
-rect("metal1", tail_start, tail_rail - RAIL, tail_half.right + 0.5, tail_rail)
-for fraction in (0.25, 0.75):
-    x = round(tail_half.left + fraction * tail_half.width() - 0.5, 2)
-    taps("ntap1", x, tail_rail - RAIL, x + 1.0, tail_rail)
-rect("nwell", tail_start - 1.0, tail_rail - RAIL - 0.6, tail_half.right + 1.0, lower.edge + 0.31)
-lower_end = lower.x + 1.0
+lower_end = lower.x
 
 # ----------------------------------------------------------------------------
 # Upper row: input pair in its own well
@@ -436,19 +477,21 @@ device(upper, "pmos", 0.6, 0.13, 1, ["VDD", "OUT"], ["out_b"], "VDD", vdd_rail, 
 device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 
 # tail, six of the eleven bias units as fingers
-tail_upper = device(upper, "pmos", 12, 4, 6, ["VDD", "tail"] * 3 + ["VDD"], ["VBP"] * 6, "VDD", vdd_rail, gap=2.0)
-
-# VDD for the lower tail well, taken down halfway between the first tail
-# column and the next gate (column pitch 4.38 um at l = 4 um)
-rail_pin(upper, "VDD right", tail_upper.left + 0.15 + 4.38 + 4.38 / 4, vdd_rail + RAIL / 2)
+tail_row = device(upper, "pmos", 12, 4, 6, ["VDD", "tail"] * 3 + ["VDD"], ["VBP"] * 6, "VDD", vdd_rail, gap=2.0)
 upper_end = upper.x
+
+# other five tail units above the VDD rail, over the small PMOS
+# Their gates are joined in poly and their tail columns on a bar, so each
+# net needs one stub down through the row, at a spot clear of its pins.
+stacked_bottom = vdd_rail + RAIL + 0.6
+stacked = stacked_tail(vdd_start + 0.5, stacked_bottom, vdd_rail + RAIL)
 
 rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
 x = vdd_start
 while x + 1.0 < upper_end:
     taps("ntap1", round(x, 2), vdd_rail, round(x, 2) + 1.0, vdd_rail + RAIL)
     x += 12.0
-vdd_well = pya.DBox(vdd_start - 1.0, upper.edge - 0.31, upper_end + 1.0, vdd_rail + RAIL + 0.6)
+vdd_well = pya.DBox(vdd_start - 1.0, upper.edge - 0.31, upper_end + 1.0, stacked.top + 0.6)
 rect("nwell", vdd_well.left, vdd_well.bottom, vdd_well.right, vdd_well.top)
 
 # ----------------------------------------------------------------------------
