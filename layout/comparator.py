@@ -333,9 +333,13 @@ def clear_spots(row, candidates, count):
     raise RuntimeError("no clear spot for a stub")
 
 
-def stacked_tail(x0, bottom, rail_top):
-    """Five tail fingers above the VDD rail, sources down to it."""
-    cell = pcell("pmos", w="10u", l="4u", ng="5")
+def stacked_tail(row, ng, x0, bottom, rail_top, right_first):
+    """Tail fingers off the row with sources down to a VDD rail under them.
+
+    Their gates are joined in poly and their tail columns on a bar, so each
+    net needs one stub through the row, at a spot clear of its pins.
+    """
+    cell = pcell("pmos", w=f"{2 * ng}u", l="4u", ng=str(ng))
     active = pya.DBox()
     for box in shapes_of(cell, "activ"):
         active += box
@@ -352,7 +356,8 @@ def stacked_tail(x0, bottom, rail_top):
             rect("metal1", centre - 0.08, rail_top - 0.1, centre + 0.08, active.bottom + 0.05)
         else:
             rect("metal1", centre - 0.08, active.top - 0.05, centre + 0.08, bar + 0.1)
-    rect("metal1", contacts[1] - 0.08, bar, contacts[-1] + 0.08, bar + 0.3)
+    tails = contacts[1::2]
+    rect("metal1", tails[0] - 0.08, bar, tails[-1] + 0.08, bar + 0.3)
 
     # gates joined in poly above the active
     strip = active.top + 0.22
@@ -360,17 +365,19 @@ def stacked_tail(x0, bottom, rail_top):
         rect("poly", left, active.top, right, strip + 0.3)
     rect("poly", polys[0][0], strip, polys[-1][1], strip + 0.3)
 
-    # one stub for each net, VBP at the right end to keep its track short
+    # one stub for each net
     along = [round(active.left + 0.05 * step, 3) for step in range(int(active.width() / 0.05))]
-    on_strip = [x for x in along if min(abs(x - centre) for centre in contacts[1::2]) > 0.45]
-    (vbp_x,) = clear_spots(upper, on_strip[::-1], 1)
-    pins.append((upper, "VBP", vbp_x, strip + 0.15))
-    on_bar = [x for x in along if contacts[1] <= x <= contacts[-1]]
-    (tail_x,) = clear_spots(upper, on_bar, 1)
+    if right_first:
+        along.reverse()
+    on_strip = [x for x in along if min(abs(x - centre) for centre in tails) > 0.45]
+    (vbp_x,) = clear_spots(row, on_strip, 1)
+    pins.append((row, "VBP", vbp_x, strip + 0.15))
+    on_bar = [x for x in along if tails[0] <= x <= tails[-1]]
+    (tail_x,) = clear_spots(row, on_bar, 1)
     contact_y = strip + 0.15
     square("cont", vbp_x, contact_y, CONTACT)
     rect("metal1", vbp_x - PAD / 2, contact_y - 0.165, vbp_x + PAD / 2, contact_y + 0.165)
-    pins.append((upper, "tail", tail_x, bar + 0.15))
+    pins.append((row, "tail", tail_x, bar + 0.15))
     return active
 
 
@@ -384,17 +391,17 @@ def taps(kind, x0, y0, x1, y1):
 # Floorplan
 # ----------------------------------------------------------------------------
 # Track slots from the bottom of the channel up, each shared by nets that
-# do not overlap along x. The slot next to stage1 holds INM and RST, which
-# are static while the comparator decides, so the first stage sees no Miller
-# coupling from the later stages.
+# do not overlap along x. The slots next to stage1 hold INM, RST and rst_b,
+# which are static while the comparator decides, so the first stage sees no
+# Miller coupling from the later stages.
 
 SLOTS = [
-    ["stage1", "stage3", "VBP"],
+    ["stage1", "rst_b"],
     ["INM", "RST"],
-    ["INP", "VDD", "stage2", "OUT"],
-    ["tail"],
+    ["VBP", "stage2"],
+    ["tail", "OUT"],
+    ["INP", "VDD", "replica", "stage3"],
     ["mirror", "out_b"],
-    ["replica", "rst_b"],
 ]
 PORTS = ["INP", "INM", "OUT", "RST", "VBP"]
 
@@ -407,7 +414,7 @@ upper = Row("upper", -1, round(channel_top + GATE_GAP + CONTACT + 0.5, 3))
 vss_rail = lower.edge - 10.88 - 0.6  # top of the VSS rail, under the upright gain fingers
 pair_height = 6.0
 tail_bar = upper.edge + pair_height + 0.45
-vdd_rail = upper.edge + 2.0 + 0.6    # bottom of the VDD rail, over the 2 um tail fingers
+vdd_rail = upper.edge + 0.6 + 0.6    # bottom of the VDD rail, over the small PMOS
 
 # ----------------------------------------------------------------------------
 # Lower row: NMOS on the substrate
@@ -416,23 +423,45 @@ vdd_rail = upper.edge + 2.0 + 0.6    # bottom of the VDD rail, over the 2 um tai
 lower.x = mirror_block(lower, 1.0, vss_rail)
 lower.x = gain_block(lower, lower.x + 1.5)
 
+# The small NMOS take VSS from a rail of their own just under them, which
+# leaves room below for six tail units.
+small_start = lower.x + 1.0
+local_vss = lower.edge - 0.3 - 0.6   # top of the small NMOS rail
+
 # reset short across the first stage
 # Its columns are closer than two stubs, so the mirror pin moves left.
-device(lower, "nmos", 0.15, 0.13, 1, ["mirror", "stage1"], ["RST"], "VSS", vss_rail, gap=2.0,
+device(lower, "nmos", 0.15, 0.13, 1, ["mirror", "stage1"], ["RST"], "VSS", local_vss, gap=2.0,
        jogs={0: 1.0}, column_jogs={0: -0.6})
 
 # replica, second and third stages
-device(lower, "nmos", 0.15, 3, 1, ["VSS", "replica"], ["mirror"], "VSS", vss_rail, gap=1.5)
-device(lower, "nmos", 0.3, 3, 2, ["VSS", "stage2", "VSS"], ["stage1", "stage1"], "VSS", vss_rail, gap=1.5)
-device(lower, "nmos", 0.15, 3, 1, ["VSS", "stage3"], ["mirror"], "VSS", vss_rail, gap=1.5)
-device(lower, "nmos", 0.3, 0.5, 1, ["VSS", "stage3"], ["RST"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
+device(lower, "nmos", 0.15, 3, 1, ["VSS", "replica"], ["mirror"], "VSS", local_vss, gap=1.5)
+device(lower, "nmos", 0.3, 3, 2, ["VSS", "stage2", "VSS"], ["stage1", "stage1"], "VSS", local_vss, gap=1.5)
+device(lower, "nmos", 0.15, 3, 1, ["VSS", "stage3"], ["mirror"], "VSS", local_vss, gap=1.5)
+device(lower, "nmos", 0.3, 0.5, 1, ["VSS", "stage3"], ["RST"], "VSS", local_vss, gap=1.5, jogs={0: -0.8})
 
 # output inverters and reset inverter
-device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "out_b"], ["stage3"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
-device(lower, "nmos", 0.3, 0.13, 1, ["VSS", "OUT"], ["out_b"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
-device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "rst_b"], ["RST"], "VSS", vss_rail, gap=1.5, jogs={0: -0.8})
+device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "out_b"], ["stage3"], "VSS", local_vss, gap=1.5, jogs={0: -0.8})
+device(lower, "nmos", 0.3, 0.13, 1, ["VSS", "OUT"], ["out_b"], "VSS", local_vss, gap=1.5, jogs={0: -0.8})
+device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "rst_b"], ["RST"], "VSS", local_vss, gap=1.5, jogs={0: -0.8})
 
-lower_end = lower.x
+small_end = lower.x + 1.0
+rect("metal1", small_start, local_vss - RAIL, small_end, local_vss)
+taps("ptap1", small_start, local_vss - RAIL, small_end - 1.0, local_vss)
+rect("metal1", small_end - 0.6, vss_rail - 0.1, small_end, local_vss)
+
+# six tail units under the small NMOS, in a VDD well of their own
+under_top = local_vss - RAIL - 1.35
+under_rail = under_top - 2.0 - 0.6   # top of their VDD rail
+under = stacked_tail(lower, 6, small_start + 0.5, under_top - 2.0, under_rail, False)
+rect("metal1", small_start, under_rail - RAIL, under.right + 0.5, under_rail)
+for fraction in (0.25, 0.75):
+    x = round(under.left + fraction * under.width() - 0.5, 2)
+    taps("ntap1", x, under_rail - RAIL, x + 1.0, under_rail)
+rect("nwell", small_start - 1.0, under_rail - RAIL - 0.6, under.right + 1.0, under.top + 0.31)
+along = [round(small_start + 0.3 + 0.05 * step, 3) for step in range(int((under.width() - 1.0) / 0.05))]
+(under_vdd_x,) = clear_spots(lower, along, 1)
+rail_pin(lower, "VDD", under_vdd_x, under_rail - RAIL / 2)
+lower_end = small_end
 
 # ----------------------------------------------------------------------------
 # Upper row: input pair in its own well
@@ -476,15 +505,10 @@ device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "out_b"], ["stage3"], "VDD", vdd_rai
 device(upper, "pmos", 0.6, 0.13, 1, ["VDD", "OUT"], ["out_b"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, gap=1.5, jogs={0: -0.8})
 
-# tail, six of the eleven bias units as fingers
-tail_row = device(upper, "pmos", 12, 4, 6, ["VDD", "tail"] * 3 + ["VDD"], ["VBP"] * 6, "VDD", vdd_rail, gap=2.0)
 upper_end = upper.x
 
 # other five tail units above the VDD rail, over the small PMOS
-# Their gates are joined in poly and their tail columns on a bar, so each
-# net needs one stub down through the row, at a spot clear of its pins.
-stacked_bottom = vdd_rail + RAIL + 0.6
-stacked = stacked_tail(vdd_start + 0.5, stacked_bottom, vdd_rail + RAIL)
+stacked = stacked_tail(upper, 5, vdd_start + 0.5, vdd_rail + RAIL + 0.6, vdd_rail + RAIL, False)
 
 rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
 x = vdd_start

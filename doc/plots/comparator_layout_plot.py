@@ -23,5 +23,5 @@ for layer in view.each_layer():
         layer.visible = False
 
 view.zoom_fit()
-view.save_image(PNG, 960, 360)
+view.save_image(PNG, 760, 400)
 print(f"wrote {PNG}")
