@@ -420,6 +420,7 @@ vdd_rail = upper.edge + 0.6 + 0.6    # bottom of the VDD rail, over the small PM
 # Lower row: NMOS on the substrate
 # ----------------------------------------------------------------------------
 
+# mirror and gain stack, upright
 lower.x = mirror_block(lower, 1.0, vss_rail)
 lower.x = gain_block(lower, lower.x + 1.5)
 
@@ -445,6 +446,8 @@ device(lower, "nmos", 0.3, 0.13, 1, ["VSS", "OUT"], ["out_b"], "VSS", local_vss,
 device(lower, "nmos", 0.15, 0.13, 1, ["VSS", "rst_b"], ["RST"], "VSS", local_vss, gap=1.5, jogs={0: -0.8})
 
 small_end = lower.x + 1.0
+
+# small NMOS rail, tied to the ring at its right end
 rect("metal1", small_start, local_vss - RAIL, small_end, local_vss)
 taps("ptap1", small_start, local_vss - RAIL, small_end - 1.0, local_vss)
 rect("metal1", small_end - 0.6, vss_rail - 0.1, small_end, local_vss)
