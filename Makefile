@@ -5,8 +5,12 @@ SHELL    := /bin/bash
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
+KLAYOUT  ?= klayout
+LAYOUTS  := build/gds/comparator.gds
 
-.PHONY: all check unit signoff pending triangle sim fullscale catchup hold crossings mismatch clean
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all check unit signoff pending layout triangle sim fullscale catchup hold crossings mismatch clean
 
 all: check
 
@@ -28,6 +32,20 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/gds/comparator.gds: layout/comparator.py
+	mkdir -p $(@D)
+	COMPARATOR_GDS=$@ $(KLAYOUT) -zz -r $<
+
+# The picture is committed; remake it after a layout change.
+doc/plots/comparator_layout.png: doc/plots/comparator_layout_plot.py build/gds/comparator.gds
+	COMPARATOR_GDS=build/gds/comparator.gds COMPARATOR_PNG=$@ $(KLAYOUT) -zz -r $<
 
 # ----------------------------------------------------------------------------
 # Single benches while designing
