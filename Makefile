@@ -5,8 +5,9 @@ SHELL    := /bin/bash
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check unit signoff pending triangle sim fullscale catchup hold clean
+.PHONY: all check unit signoff pending layout triangle sim fullscale catchup hold clean
 
 all: check
 
@@ -28,6 +29,13 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Layout, one script a drawn block, each writing build/gds/BLOCK.gds
+# ----------------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT) -r layout/csarray.py
 
 # ----------------------------------------------------------------------------
 # Single benches while designing

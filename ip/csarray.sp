@@ -75,24 +75,4 @@ xs2np PLATEN PRE_DNB VL VL sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 xs3nn PLATEN PRE_UP  VH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ equal to S1 for charge cancellation
 xs3np PLATEN PRE_UPB VH VH sg13_lv_pmos w=0.15u l=0.13u ng=1  $ equal to S1
 
-* ----------------------------------------------------------------------------
-* Plate and wire estimates, until extraction
-* ----------------------------------------------------------------------------
-
-* bottom plates (Metal5) to substrate, about 1 fF a unit
-cbp_inp  INP    VSS 9f
-cbp_inn  INN    VSS 9f
-* top-plate routing across ten units
-cw_xp    XP     VSS 10f
-cw_xn    XN     VSS 10f
-cw_platep PLATEP VSS 5f
-cw_platen PLATEN VSS 5f
-* switch gate lines
-cw_s1    S1     VSS 5f
-cw_s1b   S1B    VSS 5f
-cw_preup  PRE_UP  VSS 5f
-cw_preupb PRE_UPB VSS 5f
-cw_predn  PRE_DN  VSS 5f
-cw_predb  PRE_DNB VSS 5f
-
 .ends csarray
