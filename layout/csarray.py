@@ -41,7 +41,7 @@ LAYERS = {
 UNIT_W    = 8.11            # input unit, 100 fF
 INJECT_W  = 7.86            # injection unit, 94 fF of MIM
 PLATE     = UNIT_W + 1.2    # Metal5 bottom plate, 0.6 beyond the MIM
-GAP       = 2.0             # room under row 0 for the plate A exits
+GAP       = 2.0             # room in the side gaps for the plate A exits
 PITCH     = PLATE + GAP
 COLUMNS   = 7               # five active columns and the dummy ring
 ROWS      = 6               # four active rows and the dummy ring
@@ -168,7 +168,8 @@ def draw_array(d):
     height = plate_y(ROWS - 1) + PLATE
     right = plate_x(COLUMNS - 1)
 
-    # dummy ring
+    # Dummy ring. Both plates of every dummy are on VSS, so LVS drops them as
+    # shorted devices and the schematic lists none.
     for column in range(COLUMNS):
         for row in range(ROWS):
             if 0 < column < COLUMNS - 1 and 0 < row < ROWS - 1:
@@ -186,9 +187,9 @@ def draw_array(d):
             else:
                 d.topvia1(x + 3.4, y + PLATE - 0.9, x + 5.9, y + PLATE + 1.1)
 
-    # Metal5 frame on VSS, joining every dummy plate. It is slotted over the
-    # plate A wires in the bottom corners of the side gaps, which keeps VSS
-    # off the plates.
+    # Metal5 frame on VSS, joining every dummy plate. It is slotted below each
+    # side gap, where a plate A wire passes under it, because every fF on a
+    # plate moves the LSB by 1 %.
     frame = pya.Region()
     for x1, y1, x2, y2 in ((-FRAME, -FRAME, width + FRAME, PLATE),
                            (-FRAME, plate_y(ROWS - 1), width + FRAME, height + FRAME),
@@ -219,7 +220,7 @@ def draw_array(d):
                 d.box("TopMetal1", x + 2.8, y + 8.0, x + 6.5, y + PITCH + 1.3)
                 d.box("Metal5", x + 3.0, y + PLATE - 0.5, x + 6.3, y + PITCH + 0.5)
 
-    # P rows to the left spines, across the plate of unit a
+    # P rows to the spines on the left, across unit a
     for row in (0, len(MAP) - 1):
         x, y = plate_x(MAP[row].index("P") + 1), plate_y(row + 1)
         d.topvia2(x + 2.4, y + 5.4, x + 6.9, y + 7.4)
@@ -227,7 +228,7 @@ def draw_array(d):
         d.via4(x + 2.0, y + 5.4, x + 7.3, y + 7.4)
         d.box("Metal4", SPINE_X[0], y + 5.4, x + 7.3, y + 7.4)
 
-    # N rows to the right spines
+    # N rows to the spines on the right
     x, y = plate_x(len(MAP[2])), plate_y(3)
     d.topvia2(x + 2.4, y + 5.4, x + 6.9, y + 7.4)
     d.box("TopMetal2", x + 2.4, y + 5.4, right + SPINE_X[1], y + 7.4)
