@@ -318,6 +318,12 @@ def draw_gate(d, x0, gate, gate_bar, bus):
     d.box("Metal3", x0 + 3.6, y0 + 0.75, x0 + 4.0, line + 0.4)
     d.via3(x0 + 3.5, line - 0.4, x0 + 4.1, line + 0.4)
 
+    # In S1 the pmos gate poly also couples into its well, which is node X,
+    # so an X finger beside the nmos gate contact adds the same 0.05 fF to
+    # S1. Without it each closing of S1 takes 0.05 fC off the node.
+    if bus == "X":
+        d.box("Metal1", x0 - 0.06, y0 - 0.72, x0 + 0.10, y0 + 0.28)
+
     # gate contacts below each device, the pmos one clear of its well, which
     # is node X in S1
     for x, name in ((x0, gate), (xp, gate_bar)):
