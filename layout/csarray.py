@@ -279,8 +279,8 @@ def draw_injection(d, x, y, mirrored):
 # Metal2 gate lines below the switch row, behind a VSS shield. No X or plate
 # wire crosses a gate line, so the two gates of each pair couple alike into
 # the plate and node X. Gate lines near the switches, or crossed by them, put
-# up to 0.17 fF more on S1B than on S1 in extraction, which is ten times the
-# charge budget of an event.
+# up to 0.17 fF more on S1B than on S1 in extraction, about 0.2 fC an event
+# where 15 aC is allowed.
 GATE_LINES = {"S1": -2.5, "S1B": -3.3, "PRE_UP": -4.1, "PRE_UPB": -4.9,
               "PRE_DN": -5.7, "PRE_DNB": -6.5}
 # Metal4 buses above the switch row, the plate bar on top to meet plate A and
