@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 KLAYOUT  ?= klayout
-LAYOUTS  := build/gds/comparator.gds
+LAYOUTS  := build/gds/csarray.gds build/gds/comparator.gds
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -18,7 +18,7 @@ all: check
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-check: unit signoff pending
+check: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -34,16 +34,23 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
-# Layout
+# Layout, one script a drawn block
 # ----------------------------------------------------------------------------
 
 layout: $(LAYOUTS)
+
+build/gds/csarray.gds: layout/csarray.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -zz -r $<
 
 build/gds/comparator.gds: layout/comparator.py
 	mkdir -p $(@D)
 	COMPARATOR_GDS=$@ $(KLAYOUT) -zz -r $<
 
-# The picture is committed; remake it after a layout change.
+# The pictures are committed; remake them after a layout change.
+doc/plots/csarray_layout.png: doc/plots/csarray_layout.py build/gds/csarray.gds
+	$(KLAYOUT) -zz -r $<
+
 doc/plots/comparator_layout.png: doc/plots/comparator_layout_plot.py build/gds/comparator.gds
 	COMPARATOR_GDS=build/gds/comparator.gds COMPARATOR_PNG=$@ $(KLAYOUT) -zz -r $<
 
