@@ -29,9 +29,9 @@ xcp8 XP INP cap_cmim w=8.11u l=8.11u
 xcp9 XP INP cap_cmim w=8.11u l=8.11u
 
 * injection unit
-* 94 fF of MIM and about 6 fF of plate wiring and switch junctions make the
-* 100 fF that is shared with node X.
-xcpi PLATEP VSS cap_cmim w=7.86u l=7.86u
+* 90 fF of MIM and the plate wiring and switch junctions of the drawn
+* array, about 10 fF, make the 100 fF that is shared with node X.
+xcpi PLATEP VSS cap_cmim w=7.68u l=7.68u
 
 * S1, node to plate
 xs1pn XP S1  PLATEP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, low gate leakage on X
@@ -61,7 +61,7 @@ xcn8 XN INN cap_cmim w=8.11u l=8.11u
 xcn9 XN INN cap_cmim w=8.11u l=8.11u
 
 * injection unit
-xcni PLATEN VSS cap_cmim w=7.86u l=7.86u
+xcni PLATEN VSS cap_cmim w=7.68u l=7.68u
 
 * S1, node to plate
 xs1nn XN S1  PLATEN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, low gate leakage on X

@@ -39,7 +39,7 @@ LAYERS = {
 # ----------------------------------------------------------------------------
 
 UNIT_W    = 8.11            # input unit, 100 fF
-INJECT_W  = 7.86            # injection unit, 94 fF of MIM
+INJECT_W  = 7.68            # injection unit, 90 fF of MIM
 PLATE     = UNIT_W + 1.2    # Metal5 bottom plate, 0.6 beyond the MIM
 GAP       = 2.0             # room in the side gaps for the plate A exits
 PITCH     = PLATE + GAP
@@ -263,7 +263,7 @@ def draw_injection(d, x, y, mirrored):
     # The bottom plate joins the VSS frame across the same gap.
     d.mirror_x = x + PLATE / 2 if mirrored else None
     offset = (UNIT_W - INJECT_W) / 2
-    d.pcell("cmim", {"w": "7.86u", "l": "7.86u"}, x + 0.6 + offset, y + 0.6 + offset)
+    d.pcell("cmim", {"w": f"{INJECT_W}u", "l": f"{INJECT_W}u"}, x + 0.6 + offset, y + 0.6 + offset)
     d.box("TopMetal1", x - 1.2, y + 1.5, x + 2.0, y + 3.14)
     d.box("TopVia1", x - 0.78, y + 2.11, x - 0.36, y + 2.53)
     d.via4(x - 0.88, y + 1.57, x - 0.26, y + 3.07)
