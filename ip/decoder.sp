@@ -85,7 +85,7 @@ xbusyb_nb   busyb_mid   clear_b     VSS         VSS  sg13_lv_nmos w=0.3u  l=0.13
 * Each cell starts when the one before it has elapsed, and the whole chain
 * clears in about 3 ns once busy falls.
 *       in           out          bias  supply       I_REF units  ramp plate
-xgap1   busy         gap1_end     VBN   VDD  VSS     delay_cell   units=3  cap=1.5u  $ S1 open to precharge
+xgap1   busy         gap1_end     VBN   VDD  VSS     delay_cell   units=3  cap=1.65u $ S1 open to precharge, 3 ns at fast and 1.08 V
 xcharge gap1_end     charge_end   VBN   VDD  VSS     delay_cell   units=2  cap=2.4u  $ precharge length, 10 ns at fast and 1.08 V
 xgap2   charge_end   gap2_end     VBN   VDD  VSS     delay_cell   units=3  cap=1.5u  $ precharge open to S1 closing
 xhold   gap2_end     done         VBN   VDD  VSS     delay_cell   units=1  cap=2u    $ S1 closing to RST release, strobe of 40 ns at fast and 1.08 V
