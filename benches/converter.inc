@@ -14,6 +14,7 @@
 .param vhigh   = {vm + vstep/2}
 .param vlow    = {vm - vstep/2}
 .param trel    = 4u
+.csparam supply = {vdd}
 
 * ----------------------------------------------------------------------------
 * References, each from 100 ohm with 2 pF of decoupling
@@ -51,6 +52,7 @@ cev_dn   ev_dn 0     5f
 * Saved vectors and waveform files
 * ----------------------------------------------------------------------------
 .save v(vinp) v(vinn) v(xdut.xp) v(xdut.xn) v(ev_up) v(ev_dn)
+.save v(sensp) v(sensn) v(vref) v(xdut.rst) v(xdut.s1)
 .control
 set wr_singlescale
 set wr_vecnames

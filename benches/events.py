@@ -6,16 +6,22 @@
 its figures as "name = value" lines.
 
 The waveform file holds the columns time, xdiff (sensor input, volts), xnode
-(X_P - X_N, volts), ev_up and ev_dn. The meta file holds "name value" lines.
+(X_P - X_N, volts), ev_up and ev_dn. A sweep also holds disturbance (pin
+differential minus sensor differential), xp_over and xn_over (each node
+minus VREF), rst and s1. The meta file holds "name value" lines.
 """
 
+import bisect
 import math
 import sys
+from array import array
 from pathlib import Path
 
 LSB = 0.010
 THRESHOLD = 0.5
 GUARD = 5e-9
+BASE_COLUMNS = ["time", "xdiff", "xnode", "ev_up", "ev_dn"]
+SWEEP_COLUMNS = ["disturbance", "xp_over", "xn_over", "rst", "s1"]
 
 
 class BadRecord(Exception):
@@ -26,13 +32,16 @@ class BadRecord(Exception):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_waveform(path):
+def read_waveform(path, extra=()):
     lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    wanted = ["time", "xdiff", "xnode", "ev_up", "ev_dn"]
-    if [name.lower() for name in names[:5]] != wanted:
-        raise BadRecord(f"{path}: columns {names[:5]}, expected {wanted}")
-    columns = {name: [] for name in wanted}
+    names = [name.lower() for name in lines[0].split()]
+    if names[:5] != BASE_COLUMNS:
+        raise BadRecord(f"{path}: columns {names[:5]}, expected {BASE_COLUMNS}")
+    if missing := [name for name in extra if name not in names[5:]]:
+        raise BadRecord(f"{path}: no column {', '.join(missing)}")
+    wanted = BASE_COLUMNS + list(extra)
+    places = [names.index(name) for name in wanted]
+    columns = {name: array("d") for name in wanted}
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
@@ -40,7 +49,7 @@ def read_waveform(path):
         if len(words) != len(names):
             raise BadRecord(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
         try:
-            values = [float(word) for word in words[:5]]
+            values = [float(words[place]) for place in places]
         except ValueError:
             raise BadRecord(f"{path}:{number}: not a number: {line.strip()}") from None
         if not all(map(math.isfinite, values)):
@@ -111,6 +120,18 @@ def pulses(time, values):
     return list(zip(rising, falling))
 
 
+def first_after(moments, moment):
+    """Earliest of the sorted moments after a moment, or None."""
+    place = bisect.bisect_right(moments, moment)
+    return moments[place] if place < len(moments) else None
+
+
+def last_within(moments, first, last):
+    """Latest of the sorted moments from first to last, or None."""
+    place = bisect.bisect_right(moments, last)
+    return moments[place - 1] if place and moments[place - 1] >= first else None
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -129,7 +150,10 @@ def node_gain(wave, events):
     if not ratios:
         raise BadRecord("no quiet stretch long enough to measure the node gain")
     ratios.sort()
-    return ratios[len(ratios) // 2]
+    gain = ratios[len(ratios) // 2]
+    if gain <= 0:
+        raise BadRecord(f"node gain {gain:g} is not positive")
+    return gain
 
 
 def injected_steps(wave, events, gain):
@@ -143,8 +167,52 @@ def injected_steps(wave, events, gain):
     return steps
 
 
+def pin_disturbance(wave, meta):
+    """Largest |pin differential - sensor differential| after the start-up, volts."""
+    found = [abs(value) for moment, value in zip(wave["time"], wave["disturbance"]) if moment >= meta["approach"]]
+    if not found:
+        raise BadRecord("no sample after the start-up")
+    return max(found)
+
+
+def release_margins(wave, meta):
+    """For each event after the start-up, RST release minus the later of S1
+    closing and the non-firing node's last return below VREF, seconds.
+
+    The non-firing node is XN for an INC and XP for a DEC. A node still above
+    VREF at the release gives a negative margin, counted to its return."""
+    supply = meta["supply"]
+    if not 1.0 <= supply <= 1.4:
+        raise BadRecord(f"supply {supply:g} V is not a supply voltage")
+    time = wave["time"]
+    _, releases = crossings(time, wave["rst"], supply / 2)
+    closes, _ = crossings(time, wave["s1"], supply / 2)
+    returns = {name: crossings(time, wave[name], 0.0)[1] for name in ("xp_over", "xn_over")}
+    events = sorted([(start, "xn_over") for start, _ in pulses(time, wave["ev_up"]) if start >= meta["approach"]]
+                    + [(start, "xp_over") for start, _ in pulses(time, wave["ev_dn"]) if start >= meta["approach"]])
+    if not events:
+        raise BadRecord("no event after the start-up")
+    margins = []
+    for number, (start, node) in enumerate(events):
+        following = events[number + 1][0] if number + 1 < len(events) else time[-1]
+        release = first_after(releases, start)
+        if release is None or release > following:
+            raise BadRecord(f"RST is not released after the event at {start:g} s")
+        close = last_within(closes, start, release)
+        if close is None:
+            raise BadRecord(f"S1 does not close in the event at {start:g} s")
+        if sample(time, wave[node], release) >= 0:
+            back = first_after(returns[node], release)
+            if back is None:
+                raise BadRecord(f"{node} stays above VREF after the event at {start:g} s")
+        else:
+            back = last_within(returns[node], start, release)
+        margins.append(release - max(close, back if back is not None else close))
+    return margins
+
+
 def sweep_figures(wave, meta):
-    """Counts, code return and injected steps of a sweep up from start to peak and back."""
+    """Counts, code return, injected steps and the event disturbance of a sweep up from start to peak and back."""
     time = wave["time"]
     if time[-1] < meta["end"]:
         raise BadRecord(f"the record ends at {time[-1]:g} s, before the sweep ends at {meta['end']:g} s")
@@ -165,6 +233,8 @@ def sweep_figures(wave, meta):
         "mean_step_mv": mean_step * 1e3,
         "window_steps": meta["window"] / mean_step,
         "node_gain": gain,
+        "pin_disturbance_mv": pin_disturbance(wave, meta) * 1e3,
+        "release_margin_ns": min(release_margins(wave, meta)) * 1e9,
     }
 
 
@@ -207,22 +277,25 @@ def hold_figures(wave, meta):
 
 
 KINDS = {
-    "sweep": (sweep_figures, ["start", "peak", "end", "window"]),
-    "count": (count_figures, ["start", "end"]),
-    "startup": (startup_figures, ["release", "quiet", "end"]),
-    "hold": (hold_figures, ["start", "end"]),
+    "sweep": (sweep_figures, SWEEP_COLUMNS, ["start", "peak", "end", "window", "approach", "supply"]),
+    "count": (count_figures, [], ["start", "end"]),
+    "startup": (startup_figures, [], ["release", "quiet", "end"]),
+    "hold": (hold_figures, [], ["start", "end"]),
 }
+
+
+def measure(kind, waveform, meta):
+    """Figures of one kind from a waveform and a meta file."""
+    figures, columns, needed = KINDS[kind]
+    return figures(read_waveform(waveform, columns), read_meta(meta, needed))
 
 
 def main(arguments):
     if len(arguments) != 3 or arguments[0] not in KINDS:
         print("usage: events.py sweep|count|startup|hold WAVEFORM META", file=sys.stderr)
         return 2
-    measure, needed = KINDS[arguments[0]]
     try:
-        wave = read_waveform(arguments[1])
-        meta = read_meta(arguments[2], needed)
-        figures = measure(wave, meta)
+        figures = measure(*arguments)
     except (OSError, BadRecord) as error:
         print(f"events.py: {error}", file=sys.stderr)
         return 1

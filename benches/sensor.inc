@@ -1,11 +1,11 @@
 * sensor.inc
 * ============================================================================
-* sensor.inc -- differential sensor waveform from six points
+* sensor.inc -- differential sensor source at a 0.6 V common mode
 * ============================================================================
-* The sensor holds x0 until ta, then runs through xb at tb, xc at tc and xd at
-* td, and holds xd to te. Runs move the points with alterparam, or with alter
-* while a run is paused.
-.param x0=0 ta=6u tb=36u xb=30m tc=37u xc=30m td=38u xd=30m te=39u
-.csparam vcm={vcm}
-vsp sensp 0 PWL(0 {vcm+x0/2} {ta} {vcm+x0/2} {tb} {vcm+xb/2} {tc} {vcm+xc/2} {td} {vcm+xd/2} {te} {vcm+xd/2})
-vsn sensn 0 PWL(0 {vcm-x0/2} {ta} {vcm-x0/2} {tb} {vcm-xb/2} {tc} {vcm-xc/2} {td} {vcm-xd/2} {te} {vcm-xd/2})
+* The differential input is the PWL of vsx, which the runs rewrite with alter,
+* also while a run is paused. The two halves follow it at plus and minus one
+* half about vcm.
+vsx      sensx  0      PWL(0 0 1 0)
+vcm_src  sensc  0      {vcm}
+esp      sensp  sensc  sensx  0   0.5
+esn      sensn  sensc  sensx  0  -0.5

@@ -1,83 +1,67 @@
-triangle: 24-level triangle at 20 mV/us from the centre of a window
+triangle: 24-level triangle at 20 mV/us about the centre of a window
 * triangle.sp
 * ============================================================================
 * triangle.sp -- 24-level triangle at 20 mV/us
 * ============================================================================
+* The centre comes from a DEC and an INC measured at 1 mV/us and the step
+* measured at 20 mV/us, all in the same run as the triangle. The triangle's
+* rise is the rise that the step is measured on.
 .include converter.inc
 .include supply.inc
 .include sensor.inc
 
 .control
-set origin = "0"
+set origin     = "0"
+set step_first = 2
+set step_last  = 8
+set limit      = 70e-6
 .endc
 
 .include centre.inc
 
 .control
 * ----------------------------------------------------------------------------
-* Rising ramp at 20 mV/us from the centre
+* Peak 24 steps and a quarter above the centre, then back to it
 * ----------------------------------------------------------------------------
-* The run pauses 5 us into the ramp, after at least eight INC events, and
-* the step between the second and eighth sets the peak.
-let start = $tapproach + 0.5e-6
-let pause = start + 5e-6
-let rise_end = start + 30e-6
-let rise_top = $centre + 0.6
-let limit = start + 40e-6
-let hold_end = start + 41e-6
-set start = "$&start"
-set pause = "$&pause"
-set limit = "$&limit"
-set hold_end = "$&hold_end"
-alterparam tb=$start
-alterparam xb=$centre
-alterparam tc=$&rise_end
-alterparam xc=$&rise_top
-alterparam td=$limit
-alterparam xd=$&rise_top
-alterparam te=$hold_end
-reset
-stop when time > $pause
-tran 1n $limit 0 0.2n
-delete all
-meas tran tup2 when v(ev_up)=0.5 rise=2 from=$start
-meas tran tup8 when v(ev_up)=0.5 rise=8 from=$start
-let step20 = 20e3 * (tup8 - tup2) / 6
-set step20 = "$&step20"
-print step20
-
-* ----------------------------------------------------------------------------
-* Peak 24 steps and a quarter up, then back to the centre
-* ----------------------------------------------------------------------------
-* The ramp is rewritten ahead of the paused point, so the waveform up to the
-* pause is unchanged. Control vectors belong to the plot they were made in,
-* so values that outlive a run are kept as variables.
-let height = 24.25 * $step20
-let tpeak = $start + height / 20e3
+* The rise goes on at 20 mV/us from the paused point. Its first INC is the
+* upper edge of the centre's window, so the count is 24 each way for any
+* window between one and two steps.
+let height = 24.25 * step20
+let xpeak = centre + height
+let tpeak = tnow + (xpeak - xnow) / 20e3
 let tend = tpeak + height / 20e3
 let tstop = tend + 0.5e-6
-let low_p = vcm + $origin/2
-let low_n = vcm - $origin/2
-let centre_p = vcm + $centre/2
-let centre_n = vcm - $centre/2
-let peak_p = vcm + ($centre + height)/2
-let peak_n = vcm - ($centre + height)/2
-set tpeak = "$&tpeak"
-set tend = "$&tend"
-set tstop = "$&tstop"
-alter @vsp[pwl] = [ 0 $&low_p $tapproach $&low_p $start $&centre_p $tpeak $&peak_p $tend $&centre_p $hold_end $&centre_p ]
-alter @vsn[pwl] = [ 0 $&low_n $tapproach $&low_n $start $&centre_n $tpeak $&peak_n $tend $&centre_n $hold_end $&centre_n ]
-stop when time > $tstop
+let wave = vector(8)
+let wave[0] = 0
+let wave[1] = xnow
+let wave[2] = tnow
+let wave[3] = xnow
+let wave[4] = tpeak
+let wave[5] = xpeak
+let wave[6] = tend
+let wave[7] = centre
+alter @vsx[pwl] = wave
+stop when time > $&tstop
 resume
 delete all
 
+* ----------------------------------------------------------------------------
+* Waveform and meta files
+* ----------------------------------------------------------------------------
 let xdiff = v(vinp) - v(vinn)
 let xnode = v(xdut.xp) - v(xdut.xn)
-wrdata triangle.dat xdiff xnode ev_up ev_dn
-echo "start $start" > triangle.meta
-echo "peak $tpeak" >> triangle.meta
-echo "end $tend" >> triangle.meta
-echo "window $window" >> triangle.meta
-echo "step20 $step20" >> triangle.meta
+let disturbance = xdiff - (v(sensp) - v(sensn))
+let xp_over = v(xdut.xp) - v(vref)
+let xn_over = v(xdut.xn) - v(vref)
+let rst = v(xdut.rst)
+let s1 = v(xdut.s1)
+wrdata triangle.dat xdiff xnode ev_up ev_dn disturbance xp_over xn_over rst s1
+echo "start $&tcount" > triangle.meta
+echo "peak $&tpeak" >> triangle.meta
+echo "end $&tend" >> triangle.meta
+echo "window $&window" >> triangle.meta
+echo "step20 $&step20" >> triangle.meta
+echo "approach $tapproach" >> triangle.meta
+echo "supply $&supply" >> triangle.meta
 .endc
 .end

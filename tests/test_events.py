@@ -1,6 +1,7 @@
 # ============================================================================
 # test_events.py -- known-answer tests of the event measurement
 # ============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -13,10 +14,29 @@ CASES = Path(__file__).resolve().parent / "cases"
 GAIN = 0.89
 SLOPE = 20e3
 EVENT = 50e-9
+SUPPLY = 1.2
+APPROACH = 6e-6
+CLOSE = 20e-9
+HOLD = 25e-9
+OVERSHOOT = 6e-9
+FIRING = 12e-9
+KICK = 0.02
+EDGE = 1e-12
 
 
-def triangle_record(folder, up_steps, down_steps, window=0.016, swap=False):
-    """A triangle whose node drops by gain*step at each up event and rises at each down event."""
+def per_event(value, count):
+    return list(value) if isinstance(value, (list, tuple)) else [value] * count
+
+
+def triangle_record(folder, up_steps, down_steps, window=0.016, swap=False,
+                    overshoot=OVERSHOOT, hold=HOLD, kick=KICK):
+    """A triangle whose node drops by gain*step at each up event and rises at each down event.
+
+    In each event S1 opens 1 ns and RST rises 2 ns after the strobe, S1
+    closes CLOSE after it and RST falls hold after that. The non-firing node
+    is above VREF for overshoot after S1 closes, the firing node from 60 ns
+    before the strobe to FIRING after S1 closes, and the pins jump by kick
+    when S1 closes and decay with 2 ns."""
     start, level = 8e-6, 0.0
     rows, node_offset, time = [], 0.0, 0.0
     # event times, from thresholds 0.75 step away and one step apart
@@ -32,8 +52,17 @@ def triangle_record(folder, up_steps, down_steps, window=0.016, swap=False):
         schedule.append(("down", peak + (peak_level - position) / SLOPE, step))
     end = peak + peak_level / SLOPE
     stop = end + 2e-6
+    overshoots = per_event(overshoot, len(schedule))
+    holds = per_event(hold, len(schedule))
+    kicks = per_event(kick, len(schedule))
+    marks = []
+    for (_, moment, _), rise, held in zip(schedule, overshoots, holds):
+        close = moment + CLOSE
+        marks += [moment - 60e-9, moment + 1e-9, moment + 2e-9, close, close + 1e-9, close + rise,
+                  close + FIRING, close + held]
     grid = sorted({round(n * 5e-9, 12) for n in range(int(stop / 5e-9) + 1)}
-                  | {round(t + d, 12) for _, t, _ in schedule for d in (-1e-10, 1e-10, EVENT - 1e-10, EVENT + 1e-10)})
+                  | {round(t + d, 12) for _, t, _ in schedule for d in (-1e-10, 1e-10, EVENT - 1e-10, EVENT + 1e-10)}
+                  | {round(t + d, 12) for t in marks + [2e-6, 2e-6 + 1e-9] for d in (-EDGE, EDGE) if t < stop})
     for time in grid:
         if time < start:
             level = 0.0
@@ -45,23 +74,40 @@ def triangle_record(folder, up_steps, down_steps, window=0.016, swap=False):
             level = 0.0
         node_offset = 0.0
         up = down = 0.0
-        for kind, moment, step in schedule:
+        rst, s1, over = 0.0, SUPPLY, {"up": -0.003, "down": -0.003}
+        disturbance = -0.08 if 2e-6 <= time < 2e-6 + 1e-9 else 0.0
+        for (kind, moment, step), rise, held, jump in zip(schedule, overshoots, holds, kicks):
+            close = moment + CLOSE
+            other = "down" if kind == "up" else "up"
             if time >= moment + EVENT / 2:
                 node_offset += GAIN * step * (-1 if kind == "up" else 1)
             if moment <= time < moment + EVENT:
-                up, down = (1.2, 0.0) if kind == "up" else (0.0, 1.2)
-        rows.append((time, level, GAIN * level + node_offset, up, down))
+                up, down = (SUPPLY, 0.0) if kind == "up" else (0.0, SUPPLY)
+            if moment + 2e-9 <= time < close + held:
+                rst = SUPPLY
+            if moment + 1e-9 <= time < close:
+                s1 = 0.0
+            if moment - 60e-9 <= time < close + FIRING:
+                over[kind] = 0.002
+            if close <= time < close + rise:
+                over[other] = 0.002
+            if close <= time < close + 40e-9:
+                disturbance += jump * math.exp(-max(0.0, time - close - 1e-9) / 2e-9)
+        rows.append((time, level, GAIN * level + node_offset, up, down,
+                     disturbance, over["up"], over["down"], rst, s1))
     if swap:
-        rows = [(t, x, n, d, u) for t, x, n, u, d in rows]
+        rows = [(t, x, n, d, u, *rest) for t, x, n, u, d, *rest in rows]
     wave = folder / "triangle.dat"
-    wave.write_text("time xdiff xnode ev_up ev_dn\n" + "\n".join(" ".join(f"{v:.12g}" for v in row) for row in rows) + "\n")
+    wave.write_text("time xdiff xnode ev_up ev_dn disturbance xp_over xn_over rst s1\n"
+                    + "\n".join(" ".join(f"{v:.12g}" for v in row) for row in rows) + "\n")
     meta = folder / "triangle.meta"
-    meta.write_text(f"start {start}\npeak {peak}\nend {end}\nwindow {window}\nstep20 0.0107\n")
+    meta.write_text(f"start {start}\npeak {peak}\nend {end}\nwindow {window}\nstep20 0.0107\n"
+                    f"approach {APPROACH}\nsupply {SUPPLY}\n")
     return wave, meta
 
 
 def figures(wave, meta):
-    return events.sweep_figures(events.read_waveform(wave), events.read_meta(meta, ["start", "peak", "end", "window"]))
+    return events.measure("sweep", wave, meta)
 
 
 def test_counts_and_return(tmp_path):
@@ -223,3 +269,113 @@ def test_hold_cut_short_fails(tmp_path):
     meta = tmp_path / "hold.meta"
     meta.write_text("start 10e-6\nend 100e-6\n")
     assert events.main(["hold", str(wave), str(meta)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Pin disturbance and RST release margin
+# ----------------------------------------------------------------------------
+
+def flat(count=24):
+    return [0.0107] * count
+
+
+def test_disturbance_and_margin(tmp_path):
+    found = figures(*triangle_record(tmp_path, flat(), flat()))
+    assert found["pin_disturbance_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert found["release_margin_ns"] == pytest.approx(19.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_disturbance_in_both_orders(tmp_path, order):
+    kicks = [0.02] * 48
+    kicks[4], kicks[31] = -0.035, 0.028
+    found = figures(*triangle_record(tmp_path, flat(), flat(), kick=kicks[::order]))
+    assert found["pin_disturbance_mv"] == pytest.approx(35.0, abs=1e-6)
+
+
+def test_disturbance_doubles(tmp_path):
+    found = figures(*triangle_record(tmp_path, flat(), flat(), kick=0.04))
+    assert found["pin_disturbance_mv"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_startup_disturbance_left_out(tmp_path):
+    # the record carries an 80 mV spike at 2 us, before the approach starts
+    found = figures(*triangle_record(tmp_path, flat(), flat(), kick=0.001))
+    assert found["pin_disturbance_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_margin_in_both_orders(tmp_path, order):
+    overshoots = [OVERSHOOT] * 48
+    overshoots[3], overshoots[30] = 9e-9, 13e-9
+    found = figures(*triangle_record(tmp_path, flat(), flat(), overshoot=overshoots[::order]))
+    assert found["release_margin_ns"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_margin_follows_hold(tmp_path):
+    found = figures(*triangle_record(tmp_path, flat(), flat(), hold=2 * HOLD))
+    assert found["release_margin_ns"] == pytest.approx(44.0, abs=1e-3)
+
+
+def test_margin_from_s1_without_overshoot(tmp_path):
+    found = figures(*triangle_record(tmp_path, flat(), flat(), overshoot=0.0))
+    assert found["release_margin_ns"] == pytest.approx(25.0, abs=1e-3)
+
+
+def test_margin_negative_when_node_high_at_release(tmp_path):
+    overshoots = [OVERSHOOT] * 48
+    overshoots[40] = 30e-9
+    found = figures(*triangle_record(tmp_path, flat(), flat(), overshoot=overshoots))
+    assert found["release_margin_ns"] == pytest.approx(-5.0, abs=1e-3)
+
+
+def test_margin_reads_the_non_firing_node(tmp_path):
+    # with the strobes swapped the firing node, above VREF 12 ns after S1 closes, is read
+    found = figures(*triangle_record(tmp_path, flat(), flat(), swap=True))
+    assert found["release_margin_ns"] == pytest.approx(13.0, abs=1e-3)
+
+
+def rewrite(path, change):
+    lines = path.read_text().strip().split("\n")
+    path.write_text("\n".join(change(lines)) + "\n")
+
+
+def test_record_without_release_columns_fails(tmp_path):
+    wave, meta = triangle_record(tmp_path, flat(), flat())
+    rewrite(wave, lambda lines: [" ".join(line.split()[:5]) for line in lines])
+    with pytest.raises(events.BadRecord, match="no column disturbance, xp_over, xn_over, rst, s1"):
+        figures(wave, meta)
+    assert events.main(["sweep", str(wave), str(meta)]) == 1
+    assert len(events.read_waveform(wave)["time"]) > 1000
+
+
+def test_garbled_release_column_fails(tmp_path):
+    wave, meta = triangle_record(tmp_path, flat(), flat())
+    rewrite(wave, lambda lines: lines[:100] + [lines[100].rsplit(" ", 2)[0] + " 1.2V 0"] + lines[101:])
+    with pytest.raises(events.BadRecord, match="not a number"):
+        figures(wave, meta)
+    assert events.main(["sweep", str(CASES / "garbled_release.dat"), str(CASES / "good.meta")]) == 1
+
+
+@pytest.mark.parametrize("event", [10, 47])
+def test_rst_held_past_the_next_event_fails(tmp_path, event):
+    holds = [HOLD] * 48
+    holds[event] = 10e-6
+    wave, meta = triangle_record(tmp_path, flat(), flat(), hold=holds)
+    with pytest.raises(events.BadRecord, match="RST is not released"):
+        figures(wave, meta)
+
+
+@pytest.mark.parametrize("line", ["supply 1200", "supply 0.6"])
+def test_supply_not_in_volts_fails(tmp_path, line):
+    wave, meta = triangle_record(tmp_path, flat(), flat())
+    rewrite(meta, lambda lines: [line if entry.startswith("supply") else entry for entry in lines])
+    with pytest.raises(events.BadRecord, match="is not a supply voltage"):
+        figures(wave, meta)
+
+
+@pytest.mark.parametrize("name", ["approach", "supply"])
+def test_sweep_meta_without_release_fields_fails(tmp_path, name):
+    wave, meta = triangle_record(tmp_path, flat(), flat())
+    rewrite(meta, lambda lines: [entry for entry in lines if not entry.startswith(name)])
+    assert events.main(["sweep", str(wave), str(meta)]) == 1
