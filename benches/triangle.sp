@@ -23,9 +23,10 @@ set limit      = 70e-6
 * ----------------------------------------------------------------------------
 * Peak 24 steps and a quarter above the centre, then back to it
 * ----------------------------------------------------------------------------
-* The rise goes on at 20 mV/us from the paused point. Its first INC is the
-* upper edge of the centre's window, so the count is 24 each way for any
-* window between one and two steps.
+* The rise goes on at 20 mV/us from the paused point, and its first INC is
+* the upper edge of the centre's window. The count up is then 24 for a
+* window of 0.5 to 2.5 steps, and the count down, which ends at the centre,
+* is 24 for a window below 2 steps.
 let height = 24.25 * step20
 let xpeak = centre + height
 let tpeak = tnow + (xpeak - xnow) / 20e3
