@@ -1,4 +1,4 @@
-hold: input held at the centre of a window for 200 us
+hold: input held at the centre of a window for 300 us
 * hold.sp
 * ============================================================================
 * hold.sp -- node drift and events on a held input
@@ -20,11 +20,11 @@ set limit      = 260e-6
 
 .control
 * ----------------------------------------------------------------------------
-* Back to the centre, then hold for 200 us
+* Back to the centre, then hold for 300 us
 * ----------------------------------------------------------------------------
 let tcentre = tnow + abs(here - xnow) / 20e3 + 1e-9
 let hold_start = tcentre + 0.5e-6
-let hold_end = hold_start + 200e-6
+let hold_end = hold_start + 300e-6
 let drift_end = hold_start + 20e-6
 let wave = vector(6)
 let wave[0] = 0

@@ -146,11 +146,10 @@ as pending is not built yet and stands in the pending list of the sign-off.
 2. Review of the first converter
 ================================
 
-The first converter was reviewed as netlists, benches and waveforms. Its
-findings are taken in below as the design addresses them. The others (node
-leakage, the pin disturbance, the gain device's length, the hold rate and
-the leakage effect on the SNDR) are open and stand in the pending list under
-the parts that will answer them.
+The first converter was reviewed as netlists, benches and waveforms, with its
+node leakage measured on single devices at each corner, and its revised plan
+was then worked once more by hand. The table gives each finding with the
+state of the design that answers it.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +160,18 @@ the parts that will answer them.
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - At fast each node X took about 44 pA from its comparator's input
+       device and 11 pA from the switches' PMOS diffusions, against a budget
+       of 5 pA, later 10 pA.
+     - Serious
+     - Input pair's n-well on its common source, and each switch PMOS in its
+       own n-well on its node or its reference. The node-current bench gives
+       28.2 pA at fast, 5.8 pA at tt and 1.7 pA at slow. Open at fast: a
+       replica mirror in sg13_lv NMOS leaks nanoamperes at fast, and the
+       input device's shape is at its minimum (Design failures, section 2.8).
+     - nodecurrent bench, rows node_current_p and node_current_n at every
+       corner (pending at fast), and the hold record at fast.
    * - F2
      - Converter runs stopped with a time step too small, the triangle at
        slow 11.4 us into its step run. The kit's PSP103 has no Newton
@@ -169,22 +180,70 @@ the parts that will answer them.
      - Maximum step of 0.2 ns with Gear integration at the default
        tolerances in every converter run.
      - triangle, ripple and release benches at every corner in CI.
+   * - F3
+     - When S1 closes, node X first sees only the input plate's 9 fF behind
+       10 kOhm, so the sensor pins take a differential spike of about 20 mV
+       and the non-firing node rises past its threshold while RST is held.
+     - Moderate
+     - The triangle prints the largest pin disturbance and the margin from
+       the non-firing node's return below V_REF to RST release, and the
+       datasheet states the disturbance.
+     - triangle bench, rst_release_margin row (at least 10 ns) at every
+       corner.
+   * - F4
+     - The comparator's gain device was 40 um long, outside the model card's
+       0.13 to 10 um range.
+     - Moderate
+     - A series stack of four 10 um devices.
+     - comparator bench at every corner.
+   * - F5
+     - Block files opened with performance tables.
+     - Minor
+     - Figures live in the datasheet, and block files keep their banner and
+       the comments that a designer needs.
+     - Read in the block files.
+   * - F6
+     - Just before an event the sum of the nodes stands 1/k times one gap's
+       drift from its settled value, so at 22 pA and events 7 us apart the
+       window loses about 6 mV.
+     - Serious
+     - The plan limits the event spacing that keeps the window, and the node
+       current is cut where the kit allows (F1).
+     - Pending (model SNDR at fast with the measured currents).
+   * - F7
+     - After its first spurious event a held input keeps firing at a rate set
+       by the leakage.
+     - Serious
+     - The hold record prints the first event and the rate after it. The
+       complete remedy, a common-mode servo, lies beyond the specification.
+     - hold record at fast, and pending (model hold at every corner).
    * - F8
      - At about 16 s per simulated microsecond with 261 devices the
-       full-scale sweep alone takes about 44 minutes, over CI's 30.
+       full-scale sweep alone took about 44 minutes, over CI's 30.
      - Serious
-     - A decoder of 94 devices and a core of 155, window approaches that
-       stop at their strobe, a triangle that measures its step on its own
-       rising half, and an idle run without centring. The full-scale sweep,
-       still about an hour, is the recorded run make fullscale. CI then took
-       20 minutes on 8 cores, and its bench run times add up to about 139
-       minutes, with little margin under 150.
+     - A decoder of 94 devices, and converter benches that find the window
+       centre in one paused run instead of three resets. The full-scale
+       sweep is the recorded run make fullscale.
      - CI duration and the README's bench times.
    * - F9
      - RST was released about 7 ns after S1 closed at fast, while the
        non-firing node stays above its threshold for 4 to 7 ns.
      - Serious
-     - A hold cell of one I_REF unit, 22 ns or more after S1 closes at every
-       corner.
-     - decoder bench (hold_ns, project row of at least 18 ns) at every
-       corner.
+     - A hold cell of one I_REF unit, held at 18 ns or more at every corner
+       and at fast process with 1.08 V.
+     - decoder bench (hold_ns rows) and the triangle's release margin.
+   * - F10
+     - The node-current row alone can pass while a centred held input
+       chatters after about 150 us.
+     - Moderate
+     - The hold time and the event rate after it are recorded beside the
+       row.
+     - hold record at fast, and pending (model hold at every corner).
+   * - F11
+     - An event model of the loop gives 56 dB at 12 pA per node and a
+       collapsed SNDR from about 16 pA, because the window closes near the
+       peaks of a full-scale sine.
+     - Serious
+     - Node current cut as in F1 (still 28.2 pA at fast), and the window
+       centred above 1.5 steps at tt.
+     - Pending (model SNDR at fast with the measured currents).
