@@ -222,6 +222,20 @@ A converter run still costs about 20 s per simulated microsecond on the CI
 machine, measured at 1.8 to 2.3 ms per Newton iteration with two iterations
 per 0.2 ns step (release bench and a 2 us start-up run).
 
+3.7 Short phases at fast process and low supply
+-----------------------------------------------
+
+The crossings run of the decoder bench at fast process, 100 C and 1.08 V gave
+a precharge of 9.0 ns, an RST hold of 16.2 ns and a strobe of 34.1 ns, under
+their rows of 10, 18 and 40 ns, and the RST hold at slow process with best-case
+passives was 17.8 ns. Each delay cell ramps from VDD down to the sense
+inverter's trip, so a low supply shortens every phase while the fast process
+raises the current. The precharge capacitor went from 2 to 2.4 um square, the
+hold capacitor from 1.5 to 2 um and the first gap's from 1.5 to 1.65 um. The
+strobe now spans 40.4 ns at fast process and 1.08 V to 94.9 ns at fast
+process with worst-case passives, inside its 40 to 100 ns row, and three
+project rows hold the fast corner at 1.08 V.
+
 4. Converter
 ============
 
@@ -298,6 +312,17 @@ runs passed the 30-minute limit, and at the default tolerances the runs at tt
 and slow stopped in ngspice just after the release. The start-up bench now
 holds the bias and its loads alone, and the release bench counts the start-up
 events of the whole converter after a 1 us ramp.
+
+4.6 Plate capacitance of the drawn array
+----------------------------------------
+
+The schematic put 6 fF of wiring and junctions on plate A beside its 94 fF
+injection unit. Extraction of the drawn array gave about 8 fF of wiring, and
+the held LSB of the array bench rose from 10.2 mV on the schematic without
+its estimates to 11.1 mV at tt and 11.19
+mV at fast, against the 11.2 mV that the span allows before the slope term
+is added. The injection unit is now 7.68 um square (90 fF), which gives
+10.54 to 10.73 mV on the extracted array.
 
 4.5 Node current read during a transient
 ----------------------------------------
