@@ -224,6 +224,10 @@ def sweep_figures(wave, meta):
     gain = node_gain(wave, events)
     steps = injected_steps(wave, events, gain)
     mean_step = sum(steps) / len(steps)
+    up_steps = injected_steps(wave, up, gain)
+    down_steps = injected_steps(wave, down, gain)
+    if not up_steps or not down_steps:
+        raise BadRecord("the sweep needs events in both directions")
     return {
         "inc_events": sum(start < meta["peak"] for start, _ in up),
         "code_span": sum(start < meta["peak"] for start, _ in up),
@@ -231,6 +235,8 @@ def sweep_figures(wave, meta):
         "code_return": len(up) - len(down),
         "step_spread_lsb": (max(steps) - min(steps)) / LSB,
         "mean_step_mv": mean_step * 1e3,
+        "mean_up_step_mv": sum(up_steps) / len(up_steps) * 1e3,
+        "mean_down_step_mv": sum(down_steps) / len(down_steps) * 1e3,
         "window_steps": meta["window"] / mean_step,
         "node_gain": gain,
         "pin_disturbance_mv": pin_disturbance(wave, meta) * 1e3,

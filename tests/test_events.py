@@ -146,6 +146,21 @@ def test_spread_in_both_orders(tmp_path, order):
     assert found["step_spread_lsb"] == pytest.approx(0.12, abs=0.01)
 
 
+@pytest.mark.parametrize("up, down", [(0.0104, 0.0110), (0.0110, 0.0104)])
+def test_up_and_down_steps_apart(tmp_path, up, down):
+    wave, meta = triangle_record(tmp_path, [up] * 24, [down] * 24)
+    found = figures(wave, meta)
+    assert found["mean_up_step_mv"] == pytest.approx(up * 1e3, abs=0.03)
+    assert found["mean_down_step_mv"] == pytest.approx(down * 1e3, abs=0.03)
+
+
+def test_swapped_strobes_swap_up_and_down_steps(tmp_path):
+    wave, meta = triangle_record(tmp_path, [0.0104] * 24, [0.0110] * 24, swap=True)
+    found = figures(wave, meta)
+    assert found["mean_up_step_mv"] == pytest.approx(11.0, abs=0.03)
+    assert found["mean_down_step_mv"] == pytest.approx(10.4, abs=0.03)
+
+
 def test_spread_doubles_with_error(tmp_path):
     steps = [0.0107] * 24
     steps[5] = 0.0107 + 0.0024
