@@ -8,9 +8,10 @@
 * ----------------------------------------------------------------------------
 * Supply, 1 us ramp from 1 ohm
 * ----------------------------------------------------------------------------
-* The ripple is 0 V unless a bench sets ripple, then a 25 MHz square wave of
-* ripple peak to peak about VDD with 1 ns edges from tripple. It is made of
-* two pulse trains half a period apart, so VDD is nominal before it starts.
+* The ripple is 0 V as written. A bench that wants it rewrites both pulse
+* trains while the run is paused, for a 25 MHz square wave about VDD with
+* 1 ns edges. Two trains half a period apart keep VDD nominal before the
+* ripple starts.
 vdd_src  vdds  0     PWL(0 0 1u {vdd})
 vrip_hi  vddh  vdds  PULSE(0 {ripple/2} {tripple} 1n 1n 19n 40n 500)
 vrip_lo  vddr  vddh  PULSE(0 {-ripple/2} {tripple+20n} 1n 1n 19n 40n 500)
