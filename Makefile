@@ -86,7 +86,7 @@ mismatch:
 	    | tee doc/records/mismatch_triangle.txt
 
 CROSSINGS       := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
-CROSSING_BENCHES := comparator decoder startup nodecurrent
+CROSSING_BENCHES := csarray comparator decoder startup nodecurrent
 
 crossings:
 	mkdir -p doc/records
