@@ -8,8 +8,9 @@
 * Levels
 * ----------------------------------------------------------------------------
 * vm is the mid level of V_H and V_L, the one level the bench chooses. It sits
-* W/4 below V_REF for a window of 1.5 steps at k = 0.099.
-.param vm      = 0.3466
+* W/4 below V_REF for a window of about 1.6 steps on the extracted core at
+* tt, so that the window keeps margin to both of its limits under mismatch.
+.param vm      = 0.3469
 .param vcm     = 0.6
 .param vhigh   = {vm + vstep/2}
 .param vlow    = {vm - vstep/2}
