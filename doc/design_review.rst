@@ -74,9 +74,10 @@ as pending is not built yet and stands in the pending list of the sign-off.
        window of exactly 1.5 steps. At 1.79 steps the falling half gave 23
        DEC.
      - Serious
-     - Every held or swept run starts at the centre measured from an INC and
-       a DEC approached at 1 mV/us.
-     - Shared centring runs of the triangle and ripple benches, and of the
+     - Every held or swept run starts from the centre measured in the same
+       run, from a DEC and then an INC approached at 1 mV/us and the step
+       measured at 20 mV/us.
+     - The shared centring of the triangle and ripple benches and of the
        full-scale, catch-up and hold records. The idle bench holds the input
        at its reset point, because it only needs a stretch with no event, and
        fails on any strobe.
@@ -84,9 +85,10 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Gate tunnelling of S1 and the input pair drifts the sum of the nodes,
        so a held input gives an event after about 0.15 ms.
      - Serious
-     - S1 at minimum width, input pair in weak inversion, a 5 pA budget per
-       node at fast.
-     - hold record (make target, fast corner). See also C2.
+     - S1 at minimum width, input pair in weak inversion, and a node-current
+       budget of 10 pA at fast (see F1).
+     - nodecurrent bench at every corner, and the hold record at fast. See
+       also C2.
    * - R9
      - Two strobes of one direction inside one clock read as none in a
        toggle synchroniser.
