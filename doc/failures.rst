@@ -149,7 +149,10 @@ Three attempts were made.
    * - Input device reshaped at equal area (12/2.24 um to 48/0.56 um), and at a smaller tail current
      - 24/1.12 um is the minimum at 27 um2 (26 pA; 12/2.24 um gives 34 pA, 48/0.56 um 33 pA). 24/0.75 um gives 22 pA at two thirds of the area, which the matching budget does not allow. Half the tail current gives 13 pA but slows a comparator whose ramp trip already misses its budget. Not kept.
 
-The row stays open at 28.2 pA. A gate-current sink that works at fast needs
+On the extracted core the node-current bench gives 20.9 pA at fast, 4.5 pA
+at tt and 1.4 pA at slow (clean-clone CI run of commit 6f16f71), because the
+drawn input pair's diffusions differ from the schematic's estimate. The row
+stays open at fast. A gate-current sink that works at fast needs
 a device that is held below its threshold by a loop, for example a PMOS from
 node X to ground whose gate a slow amplifier sets so that a replica's gate
 node sits at V_REF, and that loop needs its own stability and start-up work.
@@ -335,3 +338,22 @@ between node X and the tail turns a creep of 0.1 mV/us into 25 pA of
 displacement current. The bench now takes the operating point with the bias
 and the event latch started from their running states, and fails if the bias
 is not running, the decoder is not idle or a strobe is high.
+
+4.7 Full-scale code return of one
+---------------------------------
+
+The recorded full-scale sweep at tt (make fullscale, commit b44393c, the
+extracted array and comparators, V_M of 346.6 mV) gave 135 INC and 134 DEC
+events, a code return of 1 against the row's 0, with a span of 135. Its mean
+up step was 10.938 mV and its mean down step 10.987 mV, 0.45 % apart, while
+a 24-level triangle at tt from the same circuit gave 10.964 and 10.973 mV,
+0.08 % apart, and the same window of 1.74 steps. Over 134 down steps the
+difference adds up to about 6.6 mV, and the last DEC edge then lies about
+5 mV below the end point, where a window of 1.74 steps leaves only 1.4 mV
+between that edge and the centre. The earlier schematic sweep (commit
+4dd1e26) returned to its start code. Binned by input level in 200 mV bins,
+the sweep's up steps lie between 10.93 and 10.97 mV and its down steps
+between 10.96 and 10.99 mV, so the split does not come from one part of the
+input range but from something that differs between the sweep's 74 us ramps
+and the triangle's shorter ones. Its cause has not been found yet, and the
+row stays open.
