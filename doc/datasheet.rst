@@ -12,10 +12,12 @@ on the half that fired and to V_H on the other, so both nodes step back by
 about half an LSB and stay within a few millivolts of V_REF. Two
 continuous-time comparators watch the nodes against V_REF, a self-timed
 decoder sequences the switches, and the strobes EV_UP and EV_DN mark each
-event. Every figure in this datasheet is from schematic simulation with
-estimated wire and plate loads. No figure is extracted or from the model yet.
-Figures marked CI come from the clean-clone CI run of commit 4fcc9e0, and the
-recorded runs name their own commit (doc/records/).
+event. The charge-sharing array and the comparators are drawn, and every
+converter and comparator figure below comes from their extracted netlists
+(capacitance only), with the bias and the decoder as schematics with
+estimated wire loads. No figure comes from the model yet. Figures marked CI
+come from the clean-clone CI run of commit 6f16f71, and the recorded runs
+name their own commit (doc/records/).
 
 2. Ports
 ========
@@ -71,7 +73,7 @@ error against V_REF moves the window by 4 mV per mV.
    * - V_H - V_L
      - 90 mV
    * - V_M = (V_H + V_L)/2
-     - 346.6 mV, within 0.5 mV of V_REF - 3.4 mV
+     - 346.9 mV, within 0.5 mV of V_REF - 3.1 mV
    * - sensor source impedance
      - 10 kOhm per side
 
@@ -79,7 +81,8 @@ error against V_REF moves the window by 4 mV per mV.
 ==============
 
 The table gives each measured figure with its limit, the corners and the run
-that made it. Three figures in one cell are tt / slow / fast.
+that made it. Three figures in one cell are tt / slow / fast. Extracted means
+the array and the comparators from their layouts, the rest schematic.
 
 .. list-table::
    :header-rows: 1
@@ -92,161 +95,208 @@ that made it. Three figures in one cell are tt / slow / fast.
    * - INC and DEC events on the 24-level triangle
      - 24 and 24
      - 24, 24 at every corner
-     - schematic
+     - extracted
      - triangle, CI
    * - code return after the triangle
      - 0
      - 0 / 0 / 0
-     - schematic
+     - extracted
      - triangle, CI
    * - injected step spread
      - 0.2 LSB
-     - 0.0053 / 0.0055 / 0.0079 LSB
-     - schematic
+     - 0.0071 / 0.0099 / 0.0050 LSB
+     - extracted
      - triangle, CI
    * - mean step at 20 mV/us
      - 10.0 to 11.2 mV
-     - 10.93 / 10.98 / 10.89 mV
-     - schematic
+     - 10.90 / 10.88 / 10.94 mV
+     - extracted
+     - triangle, CI
+   * - mean up and down steps at 20 mV/us
+     -
+     - 10.898 and 10.906 / 10.887 and 10.880 / 10.933 and 10.952 mV
+     - extracted
      - triangle, CI
    * - window of X_P - X_N
      - 1 to 2 steps
-     - 1.61 / 1.71 / 1.40 steps (17.6 / 18.8 / 15.2 mV)
-     - schematic
+     - 1.62 / 1.70 / 1.52 steps (17.7 / 18.5 / 16.6 mV)
+     - extracted
      - triangle, CI
    * - node gain g
      -
-     - 0.82 / 0.83 / 0.80
-     - schematic
+     - 0.83 / 0.84 / 0.81
+     - extracted
+     - triangle, CI
+   * - largest differential disturbance on the sensor pins in an event
+     -
+     - 26.5 / 18.0 / 27.0 mV
+     - extracted
+     - triangle, CI
+   * - RST release after the non-firing node returns below V_REF
+     - at least 10 ns
+     - 28.7 / 36.3 / 22.6 ns
+     - extracted
      - triangle, CI
    * - full-scale code return and span
      - 0, 132 to 148 (tt)
-     - 0 and 135 (tt)
-     - schematic
-     - make fullscale at 4dd1e26
+     - 1 (not met) and 135 (tt)
+     - extracted
+     - make fullscale at b44393c
    * - comparator delay at 10 mV overdrive
      - 80 ns
-     - 44.5 / 57.8 / 39.7 ns
-     - schematic
+     - 45.1 / 58.6 / 39.8 ns
+     - extracted
      - comparator, CI
    * - comparator trip on a 9 mV/us ramp
      - 80 ns (tt), 120 ns
-     - 105.8 / 155.1 / 81.5 ns
-     - schematic
+     - 109.8 / 147.7 / 90.9 ns (not met)
+     - extracted
      - comparator, CI
    * - comparator systematic offset
      - 0.3 mV
-     - 0.004 / -0.021 / 0.011 mV
-     - schematic
-     - comparator, CI
-   * - gate current out of INP into node X
-     -
-     - 8.4 / 2.2 / 44.2 pA
-     - schematic
+     - 0.000 / -0.003 / 0.000 mV
+     - extracted
      - comparator, CI
    * - threshold-difference sigma, 30 samples
      - 2 mV
-     - 1.52 mV (tt)
-     - schematic
+     - 1.64 mV (tt)
+     - extracted
      - pair, CI
+   * - current into each node X, converter idle
+     - 10 pA
+     - 4.5 / 1.4 / 20.9 pA (not met at fast)
+     - extracted
+     - nodecurrent, CI
    * - events in 20 us of 25 MHz, 30 mV VDD ripple
      - 0
      - 0 / 0 / 0
-     - schematic
+     - extracted
      - ripple, CI
    * - static power, core alone
      - 15 uW
-     - 7.04 uW (tt)
-     - schematic
+     - 7.12 uW (tt)
+     - extracted
      - idle, CI
    * - bias current 20 us after a 1 us or 1 ms ramp
      - 100 nA
      - 203.6 / 133.7 / 393.5 nA
      - schematic
      - startup, CI
-   * - start-up DEC events, then events for 20 us
+   * - bias settling after a 1 us ramp
+     - 20 us
+     - 3.5 / 4.4 / 2.5 us
+     - schematic
+     - startup, CI
+   * - start-up DEC events, then events from 5 to 25 us
      - at least 1, then 0
      - 7, 0 / 7, 0 / 7, 0
-     - schematic
+     - extracted
      - release, CI
    * - events after input steps of 1.5, 2.5 and 3.5 LSB
      - 1, 2 and 3
      - 1, 2 and 3 (slow)
-     - schematic
-     - make catchup at 1e92cf0
-   * - current into each node X on a held input
-     -
-     - 59 pA (fast)
-     - schematic
-     - make hold at 1e92cf0
-   * - first event on a held input, then event rate
-     -
-     - 58 us, then 516 per ms (fast)
-     - schematic
-     - make hold at 1e92cf0
+     - extracted
+     - make catchup at 8d9b684
 
-The full-scale sweep takes 68 minutes and is not part of CI, so its rows
-stand open in the sign-off although the recorded run meets them.
+The full-scale sweep takes about 80 minutes and is not part of CI. Its
+recorded run returns one code high, because its mean down step is 0.45 %
+larger than its mean up step, which the 24-level triangle does not show
+(Design failures, section 4.7).
 
-The plot below shows the triangle at tt from the CI run, drawn by
-doc/plots/triangle_plot.py. The code includes the seven start-up DEC events
-after RESET_N rises at 4 us. The spikes on the input and on X_P - X_N at each
-event are real. When S1 closes, node X is light at high frequency, because
-the bottom plates see the sensor only through 10 kOhm, so both X and the input
-pins jump toward the plate level and settle while the comparators are still
-held reset.
+Each event kicks the sensor pins by the largest disturbance in the table, a
+differential spike that settles with a time constant of about 2 ns. When S1
+closes, node X is light at high frequency, because the input plates see the
+sensor only through 10 kOhm, so both X and the pins jump toward the plate
+level and settle while the comparators are still held reset. The plot below
+shows an earlier triangle at tt (schematic, CI run of commit 4fcc9e0), drawn
+by doc/plots/triangle_plot.py. The code includes the seven start-up DEC
+events after RESET_N rises at 4 us.
 
 .. image:: plots/triangle_tt.png
 
+5. Drawn blocks
+===============
 
-5. Blocks
+The array and the comparator are drawn by KLayout scripts in layout/ from the
+kit's PCells, with their own wiring. Each has an analog sign-off
+configuration of its own (signoff/csarray.toml, signoff/comparator.toml),
+which passes the kit's DRC with no error and matches its schematic in LVS.
+The table gives the figures of the clean-clone CI run of commit 6f16f71.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Extracted wiring
+     - Matching
+     - Block row
+   * - csarray
+     - 7783 um2
+     - 192 fF
+     - twenty MIM units in rows P N N P, centroids of both halves at the
+       array centre, a ring of 22 dummies on VSS; each PMOS half in its own
+       n-well
+     - held LSB 10.48 to 10.67 mV (limit 10.0 to 11.2 mV)
+   * - comparator
+     - 1501 um2 (53.4 x 28.1 um)
+     - 89 fF
+     - input pair as one ten-finger device, dummy A A B B B B A A dummy, in an
+       n-well on the common source; mirror pair d A B B A d
+     - delay 45.1 / 58.7 / 39.7 ns at 10 mV overdrive (limit 80 ns)
+
+.. image:: plots/csarray_layout.png
+
+.. image:: plots/comparator_layout.png
+
+6. Blocks
 =========
 
-The blocks are hand-written SPICE subcircuits in ip/, one a file. Their
-figures come from their own testbenches in the CI run.
+The blocks are hand-written SPICE subcircuits in ip/, one a file.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Contents
-     - Key figures (schematic)
+     - Key figures
    * - csarray
-     - nine 100 fF input units and a 94 fF injection unit a half, minimum
+     - nine 100 fF input units and a 90 fF injection unit a half, minimum
        transmission gates for S1 to S3, 12 devices
-     - node gain 0.82 (tt), step fraction 0.09
+     - node gain 0.83 (tt), share ratio about 0.09
    * - comparator
-     - PMOS pair (27 um2 each), NMOS mirror, gain-limiting triode device,
-       replica-biased second and third stages, two inverters, reset of
-       stage1, stage2 and stage3, 21 devices
-     - delay 44 / 58 / 40 ns, offset within 0.03 mV, 2.7 uA at tt
+     - PMOS pair (27 um2 each), NMOS mirror, a gain-limiting stack of four
+       10 um devices, replica-biased second and third stages, two inverters,
+       reset of stage1, stage2 and stage3, 24 devices
+     - delay 45 / 59 / 40 ns, offset within 0.01 mV, 2.7 uA at tt
    * - bias
      - weak-inversion beta multiplier, rhigh and rppd, capacitive start-up
      - 204 / 134 / 394 nA
    * - decoder
      - 94 devices: NAND event latch, NOR direction latch, four biased delay
        cells, one precharge line per direction for both halves
-     - loop 30 / 41 / 25 ns, gaps of 4.0 ns or more, strobe 54 / 69 / 47 ns
+     - loop 35 / 48 / 28 ns, gaps of 4.2 ns or more, strobe 67 / 88 / 54 ns
 
 The loop figure runs from the rising comparator output to S1 closing. The
-decoder draws 1.8 / 1.1 / 72 nA at rest and 331 / 242 / 526 fC per event
-(decoder bench, CI).
+decoder draws 1.8 / 1.2 / 72 nA at rest and 429 / 335 / 649 fC per event
+(decoder bench, CI). At fast process, 100 C and 1.08 V its precharge is
+11.0 ns, its RST hold 20.2 ns and its strobe 40.4 ns (decoder bench, CI).
 
-6. Operation
+7. Operation
 ============
 
-6.1 Event
+7.1 Event
 ---------
 
 A rising edge of INC or DEC starts an event and latches its direction. S1 opens
 on both halves at once and RST resets both comparators. After the first gap,
 PRE_UP or PRE_DN precharges the firing half's plate to V_L and the other to
-V_H. After the second gap S1 closes, and RST is released 25 / 30 / 22 ns
+V_H. After the second gap S1 closes, and RST is released 32 / 40 / 26 ns
 later, after the non-firing node has settled below its threshold. A
 comparator whose node is still past V_REF fires again after its own delay,
 so the loop catches up with a fast input.
 
-6.2 Start-up
+7.2 Start-up
 ------------
 
 While RESET_N is low, S1 and PRE_UP are closed, so X_P sits at V_L and X_N at
@@ -256,17 +306,56 @@ must ignore events for 5 us after RESET_N rises. RESET_N should rise once the
 bias has settled. Released 1 us earlier, at 3 us after a 1 us supply ramp,
 the window measured at slow grew from 1.71 to 1.96 steps.
 
-7. Limitations
+7.3 Held input
+--------------
+
+Leakage into the nodes raises their sum, and the window of X_P - X_N narrows
+by twice that rise. A held input that stopped a fraction f of the half window
+away from its centre therefore gives its first event after about
+(1 - f) W C / (4 I), with W the window at the nodes, C about 1.1 pF on each
+node and I the current into each node. The table gives this estimate for the
+node currents and windows above. It is an estimate from the measured figures,
+not a simulated hold. After the first event the window has collapsed, and
+the held input keeps firing at a rate set by the leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current into each node
+     - Window at the nodes
+     - First event, input at the centre
+     - First event, input half way to an edge
+   * - tt
+     - 4.5 pA
+     - 14.6 mV
+     - about 0.9 ms
+     - about 0.45 ms
+   * - slow
+     - 1.4 pA
+     - 15.5 mV
+     - about 3 ms
+     - about 1.5 ms
+   * - fast
+     - 20.9 pA
+     - 13.5 mV
+     - about 0.18 ms
+     - about 0.09 ms
+
+8. Limitations
 ==============
 
 The items below are known and listed as open in the sign-off.
 
-* About 59 pA flows into each node X at fast (hold record), mostly the gate
-  current of the input device, so a held input fires 58 us after it stopped
-  at the centre of its window and then keeps firing in INC and DEC pairs.
+* About 21 pA flows into each node X at fast, mostly the gate current of the
+  input device, against a budget of 10 pA, so a held input at fast fires
+  after about 0.2 ms and then keeps firing in INC and DEC pairs.
 * Up and down steps scale with the threshold of the comparator that fired, so
   a threshold difference makes the code walk on repeated full-scale cycles.
+  The recorded full-scale sweep at tt already ends one code high.
 * The step grows with the input slope through the loop delay, so a slow rise
   and a fast fall of many levels can end off by a code.
-* The comparator's trip on a 9 mV/us ramp is 106 ns at tt and 155 ns at slow,
+* The comparator's trip on a 9 mV/us ramp is 110 ns at tt and 148 ns at slow,
   over the budget of 80 ns and 120 ns.
+* The untrimmed yield over mismatch has not been run (make mismatch).
+* Offset calibration at start-up is later work.
