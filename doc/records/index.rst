@@ -3,8 +3,9 @@ Recorded runs
 =================
 
 The runs below are too long for CI. Each file in this folder holds what the
-run printed. The commit is the one the run was made from, and later commits
-change none of the circuits these runs simulate unless the table says so.
+run printed. The commit is the one the run was made from. Every run
+simulates the array and the comparators from their extracted layouts, with
+the bias and the decoder as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -18,23 +19,26 @@ change none of the circuits these runs simulate unless the table says so.
    * - fullscale.txt
      - make fullscale
      - tt
-     - 4dd1e26
-     - 68 min
-     - 135 INC and 135 DEC events, code return 0, span 135 (rows met)
+     - b44393c
+     - 82 min, machine shared
+     - 135 INC and 134 DEC events, code return 1 (row missed), span 135
+       (row met)
    * - catchup.txt
-     - signoff sim signoff/seacross.toml catchup --corner slow
+     - make catchup
      - slow
-     - 1e92cf0
-     - 20 min
+     - 8d9b684
+     - 21 min, machine shared
      - 1, 2 and 3 INC events for steps of 1.5, 2.5 and 3.5 LSB from the
        window centre, the counts the window allows
-   * - hold.txt
-     - signoff sim signoff/seacross.toml hold --corner fast
-     - fast
-     - 1e92cf0
-     - 77 min
-     - 59 pA into each node X, first event 58 us into the hold, then INC and
-       DEC in pairs at 516 events per ms
+   * - crossings.txt
+     - make crossings
+     - ss_cold_high, ff_hot_low, ff_passives_wcs, ss_passives_bcs
+     - bc52c1f
+     - 12 min
+     - every block row met but the comparator's ramp trip (151 ns at slow
+       process, 0 C and 1.32 V, 90 to 111 ns at the others) and the node
+       current at fast process, 100 C and 1.08 V (18.8 pA), both open at the
+       CI corners too
    * - fault_no_gap2_triangle.txt
      - signoff sim signoff/seacross.toml triangle --corner tt, with
        tests/faults/no_gap2.patch applied
@@ -42,11 +46,13 @@ change none of the circuits these runs simulate unless the table says so.
      - 4dd1e26
      - 21 min
      - every triangle row met, so the triangle does not catch the missing
-       second gap
+       second gap (schematic core of that commit)
 
-The catch-up and hold runs were made before those benches moved to
-records/records.toml, with the same decks. The hold waveform was measured
-again with events.py hold at the commit of this index, which adds the time
-to the first event and the rate after it to the event count. Between 1e92cf0
-and the commit of this index the converter runs changed only in the supply
-ripple source, which is 0 V outside the ripple bench, and in the idle bench.
+The crossings are slow process at 0 C and 1.32 V, fast process at 100 C and
+1.08 V, and fast and slow process at 1.2 V and 27 C with the passives at the
+opposite corner (MIM and resistors at wcs with ff devices, at bcs with ss
+devices). The first crossings run found the decoder's precharge, RST hold
+and strobe too short at fast process and 1.08 V (Design failures, section
+3.7). The decoder was mended and three project rows now hold that case in
+CI. The file holds the run after the fix. The mid level V_M of the benches
+was 346.6 mV for these runs and is 346.9 mV since commit 8f4f7f9.

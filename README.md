@@ -21,66 +21,78 @@ into an up/down code and intervals is not built yet.
 ## Results
 
 The table below gives every row of the specification that is measured so far,
-with the run that made it. All figures are schematic (transistors with
-estimated wire and plate loads), none is extracted, and none comes from the
-model, which does not exist yet. Rows not met or not built stand in
-signoff/pending. CI is the clean-clone CI run of commit 4fcc9e0, which ended
-SIGNOFF OPEN with every failed item on the pending list. The clean-clone CI
-run of commit f47bb1f, which changed only documents, comments and the
-pending list, gave the same figures. Three figures in
-one cell are tt / slow / fast.
+with the run that made it. The charge-sharing array and the comparators are
+drawn (layout/), and every converter and comparator figure comes from their
+extracted netlists, with the bias and the decoder as schematics with
+estimated wire loads. No figure comes from the model, which does not exist
+yet. Rows not met or not built stand in signoff/pending. CI is the
+clean-clone CI run of commit 6f16f71, which ended SIGNOFF OPEN with every
+failed item on the pending list; the commits after it change documents, the
+pending list and no circuit or bench. Three figures in one cell are
+tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
 |---|---|---|---|---|---|
-| triangle INC / DEC events | 24 / 24 | 24 / 24 at every corner | every | triangle | CI |
-| triangle code return | 0 | 0 / 0 / 0 | every | triangle | CI |
-| injected step spread | at most 0.2 LSB | 0.0053 / 0.0055 / 0.0079 LSB | every | triangle | CI |
-| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.93 / 10.98 / 10.89 mV | every | triangle | CI |
-| window in steps (project) | 1 to 2 | 1.61 / 1.71 / 1.40 | every | triangle | CI |
-| full-scale code return and span | 0, 132 to 148 | 0 and 135, met but outside CI | tt | fullscale | make fullscale at 4dd1e26 |
-| comparator delay at 10 mV overdrive | at most 80 ns | 44.5 / 57.8 / 39.7 ns | every | comparator | CI |
-| threshold-difference sigma | at most 2 mV | 1.52 mV over 30 samples | tt | pair | CI |
-| events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every | ripple | CI |
-| static power, core alone | at most 15 uW | 7.04 uW | tt | idle | CI |
+| triangle INC / DEC events | 24 / 24 | 24 / 24 at every corner | every, extracted | triangle | CI |
+| triangle code return | 0 | 0 / 0 / 0 | every, extracted | triangle | CI |
+| injected step spread | at most 0.2 LSB | 0.0071 / 0.0099 / 0.0050 LSB | every, extracted | triangle | CI |
+| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.90 / 10.88 / 10.94 mV | every, extracted | triangle | CI |
+| window in steps (project) | 1 to 2 | 1.62 / 1.70 / 1.52 | every, extracted | triangle | CI |
+| RST release margin (project) | at least 10 ns | 28.7 / 36.3 / 22.6 ns | every, extracted | triangle | CI |
+| full-scale code return | 0 | 1, not met | tt, extracted | fullscale | make fullscale at b44393c |
+| full-scale code span | 132 to 148 | 135 | tt, extracted | fullscale | make fullscale at b44393c |
+| comparator delay at 10 mV overdrive | at most 80 ns | 45.1 / 58.6 / 39.8 ns | every, extracted | comparator | CI |
+| threshold-difference sigma | at most 2 mV | 1.64 mV over 30 samples | tt, extracted | pair | CI |
+| events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every, extracted | ripple | CI |
+| static power, core alone | at most 15 uW | 7.12 uW | tt, extracted | idle | CI |
 | bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | CI |
 | bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | CI |
-| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every | release | CI |
-| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every | release | CI |
-| comparator offset (project) | within 0.3 mV | 0.004 / -0.021 / 0.011 mV | every | comparator | CI |
-| comparator recovery 0.5 mV below threshold (project) | no event | none at any corner | every | comparator | CI |
-| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 105.8 / 155.1 / 81.5 ns, not met | every | comparator | CI |
-| decoder gaps (project) | at least 3 ns | 6.1 / 9.9 / 4.0 ns and 7.5 / 9.0 / 7.3 ns | every | decoder | CI |
-| RST hold after S1 closes (project) | at least 18 ns | 25.0 / 29.6 / 22.2 ns | every | decoder | CI |
-| decoder strobe (project) | 40 to 100 ns | 54.5 / 69.2 / 46.7 ns | every | decoder | CI |
+| start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every, extracted | release | CI |
+| events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every, extracted | release | CI |
+| current into each node X (project) | at most 10 pA | 4.5 / 1.4 / 20.9 pA, not met at fast | every, extracted | nodecurrent | CI |
+| comparator offset (project) | within 0.3 mV | 0.000 / -0.003 / 0.000 mV | every, extracted | comparator | CI |
+| comparator recovery 0.5 mV below threshold (project) | no event | none at any corner | every, extracted | comparator | CI |
+| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 109.8 / 147.7 / 90.9 ns, not met | every, extracted | comparator | CI |
+| decoder gaps (project) | at least 3 ns | 6.6 / 10.7 / 4.3 ns and 7.5 / 8.9 / 7.4 ns | every | decoder | CI |
+| RST hold after S1 closes (project) | at least 18 ns | 32.4 / 40.5 / 26.3 ns, 20.2 ns at fast and 1.08 V | every | decoder | CI |
+| decoder strobe (project) | 40 to 100 ns | 67.2 / 87.7 / 53.6 ns, 40.4 ns at fast and 1.08 V | every | decoder | CI |
+| array held LSB (project) | 10.0 to 11.2 mV | 10.48 to 10.67 mV | every, extracted | csarray | CI |
+| DRC and LVS of the array and the comparator | clean, match | clean, match | | csarray, comparator | CI |
 | SNDR, model agreement, logic, flow | | not built | | | |
 
 The static power covers the converter core alone, because the counter and
 timer logic does not exist yet. The idle run holds the input where RESET_N
-found it and fails on any strobe. The two planted faults were caught in the
-CI run: tests/faults/no_gap2.patch (S1 closing without the second
-non-overlap gap) by the decoder gap row, and tests/faults/no_stage2_reset.patch
-(the comparator's stage2 left out of its reset) by the recovery row. A
-triangle with the gap fault applied still meets every triangle row
-(doc/records/fault_no_gap2_triangle.txt).
+found it and fails on any strobe. Three planted faults were caught in the CI
+run: tests/faults/no_gap2.patch (S1 closing without the second non-overlap
+gap) by the decoder gap row, tests/faults/no_stage2_reset.patch (the
+comparator's stage2 clear device with its gate on VDD, in the schematic and
+the layout) by the recovery row, and tests/faults/clear_gate_on_vdd.patch
+(the same slip in the layout alone) by LVS.
 
-The full-scale sweep simulates about 185 us of the converter and took 68
-minutes, so it is a recorded run outside CI and its two rows stay on the
-pending list. The catch-up run at slow gave 1, 2 and 3 events for steps of
-1.5, 2.5 and 3.5 LSB, as the window allows. The hold run at fast measured
-about 59 pA into each node X, which brought the first event 58 us into the
-hold and then 516 events per ms. doc/records/ keeps these records.
+The full-scale sweep simulates about 180 us of the converter and takes about
+80 minutes, so it is a recorded run outside CI and its two rows stay on the
+pending list. Its recorded run at tt returned one code high (Design failures,
+section 4.7). The catch-up run at slow gave 1, 2 and 3 events for steps of
+1.5, 2.5 and 3.5 LSB, as the window allows, and the crossings run each
+block's short bench at the supply, temperature and passive crossings.
+doc/records/ keeps these records.
 
 ## Sign-off
 
 The project is judged by the machine's `signoff` command, which the project
-needs and does not contain. `signoff run signoff/seacross.toml` runs every
-bench at the corners of the locked limits and prints a verdict as its last
-line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list, signoff/pending, which CI prints.
+needs and does not contain. It has three configurations. signoff/seacross.toml
+runs every converter and block bench at the corners of the locked limits, with
+the array and the comparators simulated from their extracted layouts.
+signoff/csarray.toml and signoff/comparator.toml are the drawn blocks' own
+configurations, with DRC, LVS, extraction and one row on each block alone.
+`signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list,
+signoff/pending, which CI prints.
 
 Tools used from the machine: `signoff`, ngspice 45 with the kit's OSDI models,
-the IHP SG13G2 kit 0.3.0 under `$PDK_ROOT`, GNU make and Python 3 with pytest
-(installed by `.ci/run`).
+KLayout (PCells, DRC), Magic and Netgen (extraction and LVS, through
+`signoff`), the IHP SG13G2 kit 0.3.0 under `$PDK_ROOT`, GNU make and Python 3
+with pytest (installed by `.ci/run`).
 
 ## Use
 
@@ -90,12 +102,15 @@ the test command that CI runs.
 
 ```
 make triangle          # triangle at tt: inc_events, dec_events, code_return, step spread
-make check             # unit tests, signoff run on every configuration, the pending list
+make check             # unit tests, layouts, signoff run on every configuration, the pending list
 ```
 
-One bench at one corner runs with `make sim BENCH=comparator CORNER=slow`.
-The recorded runs, which CI does not run, are `make fullscale` (tt),
-`make catchup` (slow) and `make hold` (fast). They use
+One bench at one corner runs with `make sim BENCH=comparator CORNER=slow`, and
+`make layout` draws the array and the comparator into build/gds/. The
+recorded runs, which CI does not run, are `make fullscale` (tt),
+`make catchup` (slow), `make hold` (fast), `make crossings` (each block's
+short bench at the supply, temperature and passive crossings) and
+`make mismatch` (the triangle on 30 mismatch samples at tt). They use
 records/records.toml and write their output to doc/records/.
 
 ## Layout of the repository
@@ -103,8 +118,9 @@ records/records.toml and write their output to doc/records/.
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top netlist seacross.sp |
+| layout/ | KLayout scripts that draw the array and the comparator from the kit's PCells |
 | benches/ | ngspice testbenches, their shared includes, and events.py, which measures the converter runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | the configuration of the recorded runs outside CI |
 | tests/ | unit tests of the measurement, test cases, planted faults |
 | doc/ | datasheet, plan review, design failures, records and plots |
