@@ -113,22 +113,23 @@ as pending is not built yet and stands in the pending list of the sign-off.
        1 mV threshold difference makes them differ by 2 %, so a full-scale
        cycle ends about 3 codes off and the error repeats every cycle.
      - Serious
-     - Holds. The pair bench gives a threshold-difference sigma of 1.52 mV
-       (CI run of 4fcc9e0), so at one sigma the two steps differ by about
-       3 %. Open: the remedy is the
-       start-up offset trim or chopping the comparators between halves, both
-       an architecture change.
-     - Pending (model run with a 3-sigma threshold difference).
+     - Holds. The pair bench gives a threshold-difference sigma of 1.64 mV
+       on the extracted comparators (CI run of 6f16f71), so at one sigma the
+       two steps differ by about 3 %. Even with no mismatch, the recorded
+       full-scale sweep at tt ended one code high, its down steps 0.45 %
+       larger than its up steps (Design failures, section 4.7). Open: the
+       remedy is the start-up offset trim or chopping the comparators
+       between halves, both an architecture change.
+     - full-scale record (code return row, pending), and pending (model run
+       with a 3-sigma threshold difference).
    * - C2
      - At fast, leakage of 5 to 30 pA brings a held node to its threshold in
        0.15 to 0.9 ms, inside the 6.5 ms timer range.
      - Serious
-     - Holds, and worse than the case: the comparator bench gives 44 pA of
-       gate current out of INP at fast (CI run of 4fcc9e0), and the hold
-       record measures about 59 pA into each node, with the first event
-       58 us after the input stopped at the centre of its window.
-       Open: a refresh that restores X_P + X_N without moving X_P - X_N is an
-       architecture change.
+     - Holds. The node-current bench gives 20.9 pA into each node at fast
+       on the extracted core (CI run of 6f16f71), down from 55 pA in the
+       first converter (F1). Open: a refresh that restores X_P + X_N without
+       moving X_P - X_N is an architecture change.
      - hold record, and pending (model hold longer than the timer range).
    * - C3
      - A slow rise and a fast fall use different overshoots v, so the steps
