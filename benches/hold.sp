@@ -13,7 +13,7 @@ hold: input held at the centre of a window for 300 us
 set origin     = "0"
 set step_first = 1
 set step_last  = 3
-set limit      = 260e-6
+set limit      = 340e-6
 .endc
 
 .include centre.inc

@@ -357,3 +357,17 @@ between 10.96 and 10.99 mV, so the split does not come from one part of the
 input range but from something that differs between the sweep's 74 us ramps
 and the triangle's shorter ones. Its cause has not been found yet, and the
 row stays open.
+
+4.8 Hold record cut short
+-------------------------
+
+The hold record at fast (make hold, commit b44393c) was lengthened from 200
+to 300 us of hold, but the transient's stop time stayed at 260 us, so the run
+ended 238 us into the hold and events.py refused the record, as it must. The
+stop time is now 340 us and the record is to be run again. Read by hand from
+the cut record, each node drifted by 20.9 uV/us over the first 20 us of the
+hold, about 21 pA on 1 pF, and events.py, given the record's own end,
+found the first event 158 us into the hold and 14 events in the 80 us after
+it, 165 per ms. The held-input estimate of the datasheet gives about 0.18 ms
+for that current and window.
+
