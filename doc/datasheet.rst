@@ -315,7 +315,9 @@ away from its centre therefore gives its first event after about
 (1 - f) W C / (4 I), with W the window at the nodes, C about 1.1 pF on each
 node and I the current into each node. The table gives this estimate for the
 node currents and windows above. It is an estimate from the measured figures,
-not a simulated hold. After the first event the window has collapsed, and
+not a simulated hold. A hold run at fast that stopped early (Design failures,
+section 4.8) gave its first event 158 us into the hold, close to the
+estimate. After the first event the window has collapsed, and
 the held input keeps firing at a rate set by the leakage.
 
 .. list-table::

@@ -56,3 +56,6 @@ and strobe too short at fast process and 1.08 V (Design failures, section
 3.7). The decoder was mended and three project rows now hold that case in
 CI. The file holds the run after the fix. The mid level V_M of the benches
 was 346.6 mV for these runs and is 346.9 mV since commit 8f4f7f9.
+
+The hold record (make hold, fast) is to be run again: its last run stopped
+before the end of its hold (Design failures, section 4.8).
