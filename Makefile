@@ -82,7 +82,7 @@ hold:
 
 mismatch:
 	mkdir -p doc/records
-	set -o pipefail; signoff sim records/records.toml triangle --corner tt --samples 30 -j 3 \
+	set -o pipefail; signoff sim records/records.toml triangle --corner tt --samples 30 -j 8 \
 	    | tee doc/records/mismatch_triangle.txt
 
 CROSSINGS       := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
