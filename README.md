@@ -128,26 +128,30 @@ records/records.toml and write their output to doc/records/.
 ## Bench run times
 
 The table gives the wall time of each run in the clean-clone CI run of commit
-f47bb1f on 8 cores, with nothing else running on the machine.
+562a229 on 8 cores. A recorded hold run shared the machine for its first
+three minutes, and nothing else ran after that.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| triangle | 3 corners | 18 to 19 min | 55.3 min |
-| ripple | 3 corners | 16 to 17 min | 49.6 min |
-| release | 3 corners | 8 to 9 min | 24.6 min |
-| idle | tt | 2.5 min | 2.5 min |
-| comparator | 3 corners | 0.8 min | 2.4 min |
-| pair | 30 samples at tt | 4 s | 2.1 min |
-| decoder | 3 corners | 0.6 min | 1.8 min |
-| startup | 3 corners, 2 ramps | a few seconds | 0.1 min |
-| planted faults | 2 rows at 3 corners | | 0.9 min |
+| triangle | 3 corners | 19.7 to 20.9 min | 60.5 min |
+| ripple | 3 corners | 16.6 to 18.4 min | 52.7 min |
+| release | 3 corners | 11.8 to 12.2 min | 36.2 min |
+| comparator | 3 corners | 1.9 to 2.0 min | 5.8 min |
+| pair | 30 samples at tt | 6 to 14 s | 5.4 min |
+| decoder | 3 corners and fast at 1.08 V | 1.1 min | 4.4 min |
+| idle | tt | 3.9 min | 3.9 min |
+| nodecurrent, startup | 3 corners | a few seconds | 0.2 min |
+| planted faults | 3 | | about 2 min of wall time |
+| csarray and comparator configurations | DRC, LVS, extraction, block bench | | about 1 min of wall time |
 
-The whole CI run took 20 minutes of wall time and 142 minutes of CPU time,
-and the bench run times add up to about 139 minutes, within the 150 minutes
-that let a 2-core machine finish inside CI's 120-minute limit. The earlier CI
-run of commit 4fcc9e0 shared the machine with two recorded runs and took 25
-minutes, with bench run times of about 186 minutes. A converter run costs
-about 17 to 20 s per simulated microsecond, because every converter deck caps
-the step at 0.2 ns (Design failures, section 4.2), and the triangle and ripple
-runs spend about 30 of their 57 to 64 simulated microseconds finding the
-window centre from two approaches at 1 mV/us.
+The whole CI run took 29.5 minutes of wall time, just inside the 30 minutes
+budgeted, and the bench run times add up to 169 minutes, over the 150
+minutes that would let a 2-core machine finish inside CI's 120-minute limit
+with margin. On 2 cores the benches alone would take about 85 minutes. The
+runs grew because the extracted comparator holds 48 devices, one for every
+drawn finger and dummy, against 24 in its schematic, so the core simulates
+about 209 devices instead of 161, and a converter run now costs about 25 s
+per simulated microsecond. The triangle simulates 45 to 50 us, the ripple
+run 40 to 45 us and the release run 25 us, every converter deck capping the
+step at 0.2 ns (Design failures, section 4.2). The overrun and the
+triangle's 10-minute budget stand in signoff/pending.
