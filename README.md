@@ -27,9 +27,12 @@ extracted netlists, with the bias and the decoder as schematics with
 estimated wire loads. No figure comes from the model, which does not exist
 yet. Rows not met or not built stand in signoff/pending. CI is the
 clean-clone CI run of commit 6f16f71, which ended SIGNOFF OPEN with every
-failed item on the pending list; the commits after it change documents, the
-pending list and no circuit or bench. Three figures in one cell are
-tt / slow / fast.
+failed item on the pending list. The clean-clone CI run of commit 562a229,
+whose changes from 6f16f71 are documents and the pending list, ended the
+same way with the same figures and gave the bench times below. The commits
+after 562a229 change documents, the pending list, the stop time of the
+recorded hold bench and the cores of the recorded mismatch run. Three
+figures in one cell are tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
 |---|---|---|---|---|---|
