@@ -355,8 +355,13 @@ between that edge and the centre. The earlier schematic sweep (commit
 the sweep's up steps lie between 10.93 and 10.97 mV and its down steps
 between 10.96 and 10.99 mV, so the split does not come from one part of the
 input range but from something that differs between the sweep's 74 us ramps
-and the triangle's shorter ones. Its cause has not been found yet, and the
-row stays open.
+and the triangle's shorter ones. A half-range variant of the sweep deck
+(0 to +740 mV and back at tt, not committed) then gave mean up and down steps
+of 10.875 and 10.914 mV, 0.36 % apart, on the extracted core, and 9.816 and
+9.813 mV, 0.03 % apart, on the schematics without their wire estimates, both
+with a code return of 0. The split therefore comes with the drawn array or
+comparators. Which of their parasitics makes it has not been found yet, and
+the row stays open.
 
 4.8 Hold record cut short
 -------------------------
