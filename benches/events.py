@@ -222,12 +222,12 @@ def sweep_figures(wave, meta):
     if not events:
         raise BadRecord("no event after the start of the triangle")
     gain = node_gain(wave, events)
-    steps = injected_steps(wave, events, gain)
-    mean_step = sum(steps) / len(steps)
     up_steps = injected_steps(wave, up, gain)
     down_steps = injected_steps(wave, down, gain)
     if not up_steps or not down_steps:
         raise BadRecord("the sweep needs events in both directions")
+    steps = up_steps + down_steps
+    mean_step = sum(steps) / len(steps)
     return {
         "inc_events": sum(start < meta["peak"] for start, _ in up),
         "code_span": sum(start < meta["peak"] for start, _ in up),
