@@ -21,7 +21,7 @@ vholdn  xdut.xn 0 {vref-3m}
 
 * The beta multiplier and the event latch each have a second state, so the
 * operating point starts from the running bias and the idle latch. The run
-* checks both afterwards.
+* checks both afterwards, the bias through the core's supply current.
 .nodeset v(xdut.vbn)=0.27 v(xdut.vbp)={vdd-0.42}
 .nodeset v(xdut.xdecoder.busy)=0 v(xdut.xdecoder.busy_b)={vdd}
 
@@ -36,8 +36,8 @@ vholdn  xdut.xn 0 {vref-3m}
 * the operating point.
 alter @vrst_src[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
 op
-let bias_na = -i(vdd_src) * 1e9
-if bias_na < 1000
+let supply_na = -i(vdd_src) * 1e9
+if supply_na < 1000
   echo "nodecurrent: the bias is not running"
   quit 1
 end
