@@ -3,14 +3,15 @@ catchup: input steps of 1.5, 2.5 and 3.5 LSB from the centre of a window
 * ============================================================================
 * catchup.sp -- events after large input steps
 * ============================================================================
-* The centre comes from a DEC and an INC measured at 1 mV/us and the step
+* The centre comes from a DEC and an INC measured at 5 mV/us and the step
 * measured at 20 mV/us, all in the same run as the steps.
 .include converter.inc
-.include supply.inc
+.include powered.inc
 .include sensor.inc
 
 .control
 set origin     = "0"
+set rate       = 5e3
 set step_first = 1
 set step_last  = 3
 set limit      = 70e-6

@@ -2,20 +2,22 @@
 * ============================================================================
 * centre.inc -- window centre and step from one paused run
 * ============================================================================
-* Set origin (the input at reset), step_first and step_last (the INC events of
-* the 20 mV/us rise that the step is taken between) and limit (the end of the
-* transient) before this block. It leaves the run paused, still rising at
-* 20 mV/us, after INC step_last, with the paused point in tnow and xnow.
+* Set origin (the input at reset), rate (the approach slope in V/s),
+* step_first and step_last (the INC events of the 20 mV/us rise that the
+* step is taken between) and limit (the end of the transient) before this
+* block. It leaves the run paused, still rising at 20 mV/us, after INC
+* step_last, with the paused point in tnow and xnow.
 .control
-set tapproach = 6e-6
+let tapproach = trel + 2e-6
+set tapproach = "$&tapproach"
 
 * ----------------------------------------------------------------------------
-* Start-up, then down at 1 mV/us to the DEC edge
+* Start-up, then down to the DEC edge
 * ----------------------------------------------------------------------------
 * The last start-up event is a DEC, so the input lies less than a step above
 * the lower window edge, which is found first.
 let xdown = $origin - 30m
-let tdown = $tapproach + 30e-6
+let tdown = $tapproach + 30m / $rate
 alter @vsx[pwl] = [ 0 $origin $tapproach $origin $&tdown $&xdown ]
 stop when v(ev_dn) > 0.5 when time > $tapproach
 stop when time > $&tdown
@@ -39,7 +41,7 @@ if startup_end > $tapproach - 0.5e-6
 end
 
 * ----------------------------------------------------------------------------
-* Up at 1 mV/us to the INC edge of the window below
+* Up to the INC edge of the window below
 * ----------------------------------------------------------------------------
 * The simulator never evaluates a source before the paused point again, so
 * each rewritten PWL holds the paused level up to that point and only the
@@ -52,10 +54,10 @@ let wave[0] = 0
 let wave[1] = xnow
 let wave[2] = tnow
 let wave[3] = xnow
-let wave[4] = tnow + 30e-6
+let wave[4] = tnow + 30m / $rate
 let wave[5] = xnow + 30m
 alter @vsx[pwl] = wave
-let tbound = tnow + 30e-6
+let tbound = tnow + 30m / $rate
 stop when v(ev_up) > 0.5
 stop when time > $&tbound
 resume

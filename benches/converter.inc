@@ -7,14 +7,15 @@
 * ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
-* vm is the mid level of V_H and V_L, the one level the bench chooses. It sits
-* W/4 below V_REF for a window of about 1.6 steps on the extracted core at
-* tt, so that the window keeps margin to both of its limits under mismatch.
-.param vm      = 0.3469
+* vm is the mid level of V_H and V_L, the one level the bench chooses. The
+* shares pull the mean of the nodes towards vm, and the window of X_P - X_N
+* is four times that mean's distance below V_REF. 0.3467 gives about 1.5
+* steps on the extracted core at tt, midway between the window's limits, so
+* that it keeps margin to both under mismatch.
+.param vm      = 0.3467
 .param vcm     = 0.6
 .param vhigh   = {vm + vstep/2}
 .param vlow    = {vm - vstep/2}
-.param trel    = 4u
 .csparam supply = {vdd}
 
 * ----------------------------------------------------------------------------
@@ -31,7 +32,7 @@ rvl      vls   vl    100
 cvl      vl    0     2p
 
 * ----------------------------------------------------------------------------
-* Start-up reset, released after the supply ramp
+* Start-up reset, released at trel from the supply include
 * ----------------------------------------------------------------------------
 vrst_src rsts  0     PWL(0 0 {trel} 0 {trel+1n} {vdd})
 rrst     rsts  reset_n 1k

@@ -11,7 +11,7 @@ csarray: share ratio and input gain of both halves
 * Levels
 * ----------------------------------------------------------------------------
 * vm is the converter's mid level of V_H and V_L.
-.param vm      = 0.3469
+.param vm      = 0.3467
 .param vcm     = 0.6
 .param vshift  = 0.055
 .param vgain   = 0.01

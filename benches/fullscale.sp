@@ -3,14 +3,15 @@ fullscale: sweep from -740 mV to +740 mV and back at 20 mV/us
 * ============================================================================
 * fullscale.sp -- full-scale sweep up and down
 * ============================================================================
-* The centre comes from a DEC and an INC measured at 1 mV/us and the step
+* The centre comes from a DEC and an INC measured at 5 mV/us and the step
 * measured at 20 mV/us, all in the same run as the sweep.
 .include converter.inc
-.include supply.inc
+.include powered.inc
 .include sensor.inc
 
 .control
 set origin     = "-0.74"
+set rate       = 5e3
 set step_first = 1
 set step_last  = 3
 set limit      = 220e-6

@@ -3,14 +3,15 @@ hold: input held at the centre of a window for 300 us
 * ============================================================================
 * hold.sp -- node drift and events on a held input
 * ============================================================================
-* The centre comes from a DEC and an INC measured at 1 mV/us and the step
+* The centre comes from a DEC and an INC measured at 5 mV/us and the step
 * measured at 20 mV/us, all in the same run as the hold.
 .include converter.inc
-.include supply.inc
+.include powered.inc
 .include sensor.inc
 
 .control
 set origin     = "0"
+set rate       = 5e3
 set step_first = 1
 set step_last  = 3
 set limit      = 340e-6

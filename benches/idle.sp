@@ -4,9 +4,8 @@ idle: static power with the input held at its reset point
 * idle.sp -- static power with no events
 * ============================================================================
 .include converter.inc
-.include supply.inc
+.include powered.inc
 
-.csparam trel = {trel}
 vsp sensp 0 {vcm}
 vsn sensn 0 {vcm}
 

@@ -4,9 +4,9 @@ nodecurrent: leakage current into each node X with the converter idle
 * nodecurrent.sp -- current into nodes XP and XN, converter idle
 * ============================================================================
 .include converter.inc
+.include powered.inc
 
 .csparam vdd_level = {vdd}
-vdd_src vdd   0 {vdd}
 vsp     sensp 0 {vcm}
 vsn     sensn 0 {vcm}
 
@@ -19,10 +19,9 @@ vsn     sensn 0 {vcm}
 vholdp  xdut.xp 0 {vref-3m}
 vholdn  xdut.xn 0 {vref-3m}
 
-* The beta multiplier and the event latch each have a second state, so the
-* operating point starts from the running bias and the idle latch. The run
-* checks both afterwards, the bias through the core's supply current.
-.nodeset v(xdut.vbn)=0.27 v(xdut.vbp)={vdd-0.42}
+* The event latch has a second state, as the beta multiplier has, so the
+* operating point starts from the idle latch. The run checks both
+* afterwards, the bias through the core's supply current.
 .nodeset v(xdut.xdecoder.busy)=0 v(xdut.xdecoder.busy_b)={vdd}
 
 .save i(vdd_src) i(vholdp) i(vholdn) v(xdut.s1) v(xdut.rst) v(ev_up) v(ev_dn)

@@ -6,7 +6,6 @@ release: converter events after RESET_N rises, input held
 .include converter.inc
 .include supply.inc
 
-.csparam trel = {trel}
 vsp sensp 0 {vcm}
 vsn sensn 0 {vcm}
 

@@ -7,11 +7,12 @@ triangle: 24-level triangle at 20 mV/us about the centre of a window
 * measured at 20 mV/us, all in the same run as the triangle. The triangle's
 * rise is the rise that the step is measured on.
 .include converter.inc
-.include supply.inc
+.include powered.inc
 .include sensor.inc
 
 .control
 set origin     = "0"
+set rate       = 1e3
 set step_first = 2
 set step_last  = 8
 set limit      = 70e-6

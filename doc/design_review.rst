@@ -75,8 +75,9 @@ as pending is not built yet and stands in the pending list of the sign-off.
        DEC.
      - Serious
      - Every held or swept run starts from the centre measured in the same
-       run, from a DEC and then an INC approached at 1 mV/us and the step
-       measured at 20 mV/us.
+       run, from a DEC and then an INC approached at 1 mV/us in the triangle
+       (5 mV/us where only the centre is used) and the step measured at
+       20 mV/us.
      - The shared centring of the triangle and ripple benches and of the
        full-scale, catch-up and hold records. The idle bench holds the input
        at its reset point, because it only needs a stretch with no event, and
