@@ -8,7 +8,11 @@
 * that their trip points follow the mirror.
 
 * tail
-xtail   tail    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=4u    ng=1 m=11 $ 11 bias units, 2.2 uA
+* The tail sets the current and is matched to nothing, so it is drawn as two
+* long fingers rather than as units of the bias. The model's current per
+* micron falls with finger width, and 12.25 um fingers carry 11 units of
+* 2u/4u within 1.3 % at every corner, where 11 um fingers carry 10 % less.
+xtail   tail    VBP     VDD     VDD  sg13_lv_pmos w=24.5u l=4u    ng=2      $ 11 bias units, 2.2 uA
 
 * input pair
 * The n-well sits on the common source. Gate tunnelling into node X follows

@@ -333,51 +333,44 @@ def clear_spots(row, candidates, count):
     raise RuntimeError("no clear spot for a stub")
 
 
-def stacked_tail(row, ng, x0, bottom, rail_top, right_first):
-    """Tail fingers off the row with sources down to a VDD rail under them.
+def tail_finger(row, x0, bottom, rail_top):
+    """One tail finger lying along the row, source down to a VDD rail under it.
 
-    Their gates are joined in poly and their tail columns on a bar, so each
-    net needs one stub through the row, at a spot clear of its pins.
+    The gate is contacted on a poly tab left of the active and the drain on
+    top carries the tail pin, each at a spot clear of the row's pins.
     """
-    cell = pcell("pmos", w=f"{2 * ng}u", l="4u", ng=str(ng))
+    cell = pcell("pmos", w=f"{TAIL_FINGER}u", l="4u", ng="1")
     active = pya.DBox()
     for box in shapes_of(cell, "activ"):
         active += box
-    x, y = round(x0 - active.left, 3), round(bottom - active.bottom, 3)
-    place(cell, x, y)
-    active = active.moved(x, y)
-    contacts = sorted({round((box.left + box.right) / 2, 3) + x for box in shapes_of(cell, "cont")})
-    polys = sorted({(round(box.left, 3) + x, round(box.right, 3) + x) for box in shapes_of(cell, "poly")})
+    turn = pya.DTrans(1, False, 0, 0)
+    active = turn * active
+    turn = pya.DTrans(1, False, round(x0 - active.left, 3), round(bottom - active.bottom, 3))
+    top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+    active, poly = pya.DBox(), pya.DBox()
+    for box in shapes_of(cell, "activ"):
+        active += turn * box
+    for box in shapes_of(cell, "poly"):
+        poly += turn * box
+    source = min((turn * box for box in shapes_of(cell, "metal1")), key=lambda box: box.bottom)
 
-    # sources down, tail columns up to a bar
-    bar = active.top + 0.75
-    for number, centre in enumerate(contacts):
-        if number % 2 == 0:
-            rect("metal1", centre - 0.08, rail_top - 0.1, centre + 0.08, active.bottom + 0.05)
-        else:
-            rect("metal1", centre - 0.08, active.top - 0.05, centre + 0.08, bar + 0.1)
-    tails = contacts[1::2]
-    rect("metal1", tails[0] - 0.08, bar, tails[-1] + 0.08, bar + 0.3)
+    # source down to the rail
+    rect("metal1", source.left, rail_top - 0.1, source.right, source.top)
 
-    # gates joined in poly above the active
-    strip = active.top + 0.22
-    for left, right in polys:
-        rect("poly", left, active.top, right, strip + 0.3)
-    rect("poly", polys[0][0], strip, polys[-1][1], strip + 0.3)
+    # gate
+    middle = (poly.top + poly.bottom) / 2
+    along = [round(active.left - 0.6 - 0.05 * step, 3) for step in range(40)]
+    (vbp_x,) = clear_spots(row, along, 1)
+    rect("poly", vbp_x - 0.15, middle - 0.15, poly.left + 0.1, middle + 0.15)
+    square("cont", vbp_x, middle, CONTACT)
+    rect("metal1", vbp_x - PAD / 2, middle - 0.165, vbp_x + PAD / 2, middle + 0.165)
+    pins.append((row, "VBP", vbp_x, middle))
 
-    # one stub for each net
-    along = [round(active.left + 0.05 * step, 3) for step in range(int(active.width() / 0.05))]
-    if right_first:
-        along.reverse()
-    on_strip = [x for x in along if min(abs(x - centre) for centre in tails) > 0.45]
-    (vbp_x,) = clear_spots(row, on_strip, 1)
-    pins.append((row, "VBP", vbp_x, strip + 0.15))
-    on_bar = [x for x in along if tails[0] <= x <= tails[-1]]
-    (tail_x,) = clear_spots(row, on_bar, 1)
-    contact_y = strip + 0.15
-    square("cont", vbp_x, contact_y, CONTACT)
-    rect("metal1", vbp_x - PAD / 2, contact_y - 0.165, vbp_x + PAD / 2, contact_y + 0.165)
-    pins.append((row, "tail", tail_x, bar + 0.15))
+    # drain, pinned at its left end, nearest the pair
+    along = [round(active.left + 0.3 + 0.05 * step, 3) for step in range(int((active.width() - 0.6) / 0.05))]
+    (tail_x,) = clear_spots(row, along, 1)
+    rect("metal1", tail_x - PAD / 2, active.top + 0.005, tail_x + PAD / 2, active.top - 0.33)
+    pins.append((row, "tail", tail_x, active.top - 0.15))
     return active
 
 
@@ -405,6 +398,13 @@ SLOTS = [
 ]
 PORTS = ["INP", "INM", "OUT", "RST", "VBP"]
 
+# The tail sets the comparator current and is matched to nothing, so it is
+# drawn as two long fingers, one in each VDD well, rather than as units of
+# the bias. The model's current per micron falls with finger width, so the
+# fingers are 12.25 um rather than 11 um to carry 11 bias units.
+TAIL_FINGER = 12.25
+TAIL_HEIGHT = 4.68   # the finger's active across the row
+
 lower = Row("lower", +1, 0.0)
 channel_bottom = lower.toward(GATE_GAP + CONTACT + 0.5)
 slots = [(round(channel_bottom + TRACK_PITCH * (number + 0.5), 3), nets) for number, nets in enumerate(SLOTS)]
@@ -425,7 +425,7 @@ lower.x = mirror_block(lower, 1.0, vss_rail)
 lower.x = gain_block(lower, lower.x + 1.5)
 
 # The small NMOS take VSS from a rail of their own just under them, which
-# leaves room below for six tail units.
+# leaves room below for one tail finger.
 small_start = lower.x + 1.0
 local_vss = lower.edge - 0.3 - 0.6   # top of the small NMOS rail
 
@@ -452,10 +452,10 @@ rect("metal1", small_start, local_vss - RAIL, small_end, local_vss)
 taps("ptap1", small_start, local_vss - RAIL, small_end - 1.0, local_vss)
 rect("metal1", small_end - 0.6, vss_rail - 0.1, small_end, local_vss)
 
-# six tail units under the small NMOS, in a VDD well of their own
+# first tail finger under the small NMOS, in a VDD well of its own
 under_top = local_vss - RAIL - 1.35
-under_rail = under_top - 2.0 - 0.6   # top of their VDD rail
-under = stacked_tail(lower, 6, small_start + 0.5, under_top - 2.0, under_rail, False)
+under_rail = under_top - TAIL_HEIGHT - 0.6   # top of its VDD rail
+under = tail_finger(lower, small_start + 1.5, under_top - TAIL_HEIGHT, under_rail)
 rect("metal1", small_start, under_rail - RAIL, under.right + 0.5, under_rail)
 for fraction in (0.25, 0.75):
     x = round(under.left + fraction * under.width() - 0.5, 2)
@@ -510,15 +510,15 @@ device(upper, "pmos", 0.3, 0.13, 1, ["VDD", "rst_b"], ["RST"], "VDD", vdd_rail, 
 
 upper_end = upper.x
 
-# other five tail units above the VDD rail, over the small PMOS
-stacked = stacked_tail(upper, 5, vdd_start + 0.5, vdd_rail + RAIL + 0.6, vdd_rail + RAIL, False)
+# second tail finger above the VDD rail, over the small PMOS
+stacked = tail_finger(upper, vdd_start + 1.5, vdd_rail + RAIL + 0.6, vdd_rail + RAIL)
 
 rect("metal1", vdd_start - 0.5, vdd_rail, upper_end + 0.5, vdd_rail + RAIL)
 x = vdd_start
 while x + 1.0 < upper_end:
     taps("ntap1", round(x, 2), vdd_rail, round(x, 2) + 1.0, vdd_rail + RAIL)
     x += 12.0
-vdd_well = pya.DBox(vdd_start - 1.0, upper.edge - 0.31, upper_end + 1.0, stacked.top + 0.6)
+vdd_well = pya.DBox(vdd_start - 1.0, upper.edge - 0.31, upper_end + 1.0, stacked.top + 0.31)
 rect("nwell", vdd_well.left, vdd_well.bottom, vdd_well.right, vdd_well.top)
 
 # ----------------------------------------------------------------------------
