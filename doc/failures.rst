@@ -293,6 +293,16 @@ default tolerances keeps every step small enough. With the lean decoder the
 triangle then completes at every corner. A held-input run with a 1 ns maximum
 step still stopped at the first event of the hold, 66 us in, at fast.
 
+4.3 Start-up bench with the converter attached
+----------------------------------------------
+
+The bias start-up bench first carried the whole converter, so that the 1 ms
+ramp was followed by the RESET_N release. At the converter tolerances all six
+runs passed the 30-minute limit, and at the default tolerances the runs at tt
+and slow stopped in ngspice just after the release. The start-up bench now
+holds the bias and its loads alone, and the release bench counts the start-up
+events of the whole converter after a 1 us ramp.
+
 4.4 Window moved by an early reset release
 -------------------------------------------
 
@@ -306,27 +316,6 @@ each later event recovers only a tenth of such an error. The per-event
 charge at that moment was not measured. The release stays at 4 us,
 when the bias is within 10 % at every corner.
 
-4.3 Start-up bench with the converter attached
-----------------------------------------------
-
-The bias start-up bench first carried the whole converter, so that the 1 ms
-ramp was followed by the RESET_N release. At the converter tolerances all six
-runs passed the 30-minute limit, and at the default tolerances the runs at tt
-and slow stopped in ngspice just after the release. The start-up bench now
-holds the bias and its loads alone, and the release bench counts the start-up
-events of the whole converter after a 1 us ramp.
-
-4.6 Plate capacitance of the drawn array
-----------------------------------------
-
-The schematic put 6 fF of wiring and junctions on plate A beside its 94 fF
-injection unit. Extraction of the drawn array gave about 8 fF of wiring, and
-the held LSB of the array bench rose from 10.2 mV on the schematic without
-its estimates to 11.1 mV at tt and 11.19
-mV at fast, against the 11.2 mV that the span allows before the slope term
-is added. The injection unit is now 7.68 um square (90 fF), which gives
-10.54 to 10.73 mV on the extracted array.
-
 4.5 Node current read during a transient
 ----------------------------------------
 
@@ -338,6 +327,17 @@ between node X and the tail turns a creep of 0.1 mV/us into 25 pA of
 displacement current. The bench now takes the operating point with the bias
 and the event latch started from their running states, and fails if the bias
 is not running, the decoder is not idle or a strobe is high.
+
+4.6 Plate capacitance of the drawn array
+----------------------------------------
+
+The schematic put 6 fF of wiring and junctions on plate A beside its 94 fF
+injection unit. Extraction of the drawn array gave about 8 fF of wiring, and
+the held LSB of the array bench rose from 10.2 mV on the schematic without
+its estimates to 11.1 mV at tt and 11.19
+mV at fast, against the 11.2 mV that the span allows before the slope term
+is added. The injection unit is now 7.68 um square (90 fF), which gives
+10.54 to 10.73 mV on the extracted array.
 
 4.7 Full-scale code return of one
 ---------------------------------
@@ -376,3 +376,17 @@ found the first event 158 us into the hold and 14 events in the 80 us after
 it, 165 per ms. The held-input estimate of the datasheet gives about 0.18 ms
 for that current and window.
 
+4.9 Window set while the bias was still settling
+------------------------------------------------
+
+The converter benches released RESET_N 4 us into a run that began with a 1 us
+supply ramp, and at tt the bias settles only 3.5 us after VDD passes 90 %, so
+the start-up events still ran on a moving bias (section 4.4). When the benches
+were changed to start from the operating point with the supply up and RESET_N
+released at 0.5 us, the tt triangle on the extracted core gave a window of
+1.46 steps instead of 1.62 with the same levels (a single triangle run on the
+benches of commit 74d5528 with vm still at 0.3469 V). The settled case is the
+one the product sees, because RESET_N must rise once the bias has settled, so
+vm was lowered from 0.3469 to 0.3467 V, which widens the window by four times
+the change. The slow and fast triangles of commit 74d5528 then gave 1.55 and
+1.50 steps. The release bench keeps the supply ramp and the 4 us release.
