@@ -242,7 +242,8 @@ The table gives the figures of the clean-clone CI run of commit 6f16f71.
      - 1501 um2 (53.4 x 28.1 um)
      - 89 fF
      - input pair as one ten-finger device, dummy A A B B B B A A dummy, in an
-       n-well on the common source; mirror pair d A B B A d
+       n-well on the common source; mirror pair d A B B A d; tail as two
+       12.25 um fingers, matched to nothing
      - delay 45.1 / 58.7 / 39.7 ns at 10 mV overdrive (limit 80 ns)
 
 .. image:: plots/csarray_layout.png
@@ -315,10 +316,12 @@ away from its centre therefore gives its first event after about
 (1 - f) W C / (4 I), with W the window at the nodes, C about 1.1 pF on each
 node and I the current into each node. The table gives this estimate for the
 node currents and windows above. It is an estimate from the measured figures,
-not a simulated hold. A hold run at fast that stopped early (Design failures,
-section 4.8) gave its first event 158 us into the hold, close to the
-estimate. After the first event the window has collapsed, and
-the held input keeps firing at a rate set by the leakage.
+not a simulated hold. The hold record at fast (make hold at commit fabe8c5,
+extracted) held the input at its window centre for 300 us. Each node drifted
+by 20.9 uV/us, the first event came 156 us into the hold, close to the
+estimate, and 187 events per ms followed it. After the first event the
+window has collapsed, and the held input keeps firing at a rate set by the
+leakage.
 
 .. list-table::
    :header-rows: 1

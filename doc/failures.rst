@@ -374,7 +374,9 @@ the cut record, each node drifted by 20.9 uV/us over the first 20 us of the
 hold, about 21 pA on 1 pF, and events.py, given the record's own end,
 found the first event 158 us into the hold and 14 events in the 80 us after
 it, 165 per ms. The held-input estimate of the datasheet gives about 0.18 ms
-for that current and window.
+for that current and window. The rerun (make hold, commit fabe8c5) held for
+the whole 300 us and gave 20.9 uV/us on each node, the first event 156 us
+into the hold and 187 events per ms after it.
 
 4.9 Window set while the bias was still settling
 ------------------------------------------------

@@ -39,6 +39,14 @@ the bias and the decoder as schematics.
        process, 0 C and 1.32 V, 90 to 111 ns at the others) and the node
        current at fast process, 100 C and 1.08 V (18.8 pA), both open at the
        CI corners too
+   * - hold.txt
+     - make hold
+     - fast
+     - fabe8c5
+     - 110 min, machine shared
+     - input held at its window centre for 300 us: each node drifts by
+       20.9 uV/us (about 23 pA on 1.1 pF), the first event comes 156 us
+       into the hold, then 187 events per ms (28 in all)
    * - fault_no_gap2_triangle.txt
      - signoff sim signoff/seacross.toml triangle --corner tt, with
        tests/faults/no_gap2.patch applied
@@ -55,7 +63,11 @@ devices). The first crossings run found the decoder's precharge, RST hold
 and strobe too short at fast process and 1.08 V (Design failures, section
 3.7). The decoder was mended and three project rows now hold that case in
 CI. The file holds the run after the fix. The mid level V_M of the benches
-was 346.6 mV for these runs and is 346.9 mV since commit 8f4f7f9.
+was 346.6 mV for these runs, 346.9 mV from commit 8f4f7f9 and is 346.7 mV
+since commit 74d5528, when the converter benches began to start from the
+operating point with the supply up (Design failures, section 4.9).
 
-The hold record (make hold, fast) is to be run again: its last run stopped
-before the end of its hold (Design failures, section 4.8).
+The hold record replaces a run that stopped before the end of its hold
+(Design failures, section 4.8). Its window centre is found at 5 mV/us, so
+the window it prints (18.0 mV) is wider than the 1 mV/us triangle's by the
+comparators' delay on that slope.
