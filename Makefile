@@ -84,6 +84,8 @@ mismatch:
 	mkdir -p doc/records
 	set -o pipefail; signoff sim records/records.toml triangle --corner tt --samples 30 -j 8 \
 	    | tee doc/records/mismatch_triangle.txt
+	set -o pipefail; $(PYTHON) benches/samples.py build/signoff/seacross-records.sim.triangle/spec/triangle 30 \
+	    | tee -a doc/records/mismatch_triangle.txt
 
 CROSSINGS       := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
 CROSSING_BENCHES := csarray comparator decoder startup nodecurrent
