@@ -62,6 +62,15 @@ MAP = [
 
 SPINE_X   = (3.65, 5.65)    # TopMetal2 X spine and Metal4 input spine, in a ring column
 
+# The P rows face the dummy ring and the N rows face each other, and plate N's
+# wire is a row longer than plate P's. Two Metal4 stubs under the VSS frame,
+# one on XN and one on plate P, make up the difference, and their lengths
+# are set so that the extracted halves have the same share ratio k and input
+# gain g. A 1 % difference in k parts the mean up and down steps of a long
+# sweep by almost as much, and the code no longer returns.
+XN_TRIM    = 15.0           # XN stub under the frame, about 3.4 fF
+PLATE_TRIM = 4.4            # plate P stub from its bar, about 0.6 fF
+
 # ----------------------------------------------------------------------------
 # Switch geometry, um
 # ----------------------------------------------------------------------------
@@ -200,7 +209,7 @@ def draw_array(d):
         frame -= pya.Region(pya.Box(um(x1), um(-2.0), um(x2), um(PLATE)))
     d.top.shapes(d.index["Metal5"]).insert(frame)
 
-    # active units, and plates joined to their neighbours of the same net
+    # active units, and plates joined to their row neighbours
     def kind(column, row):
         if 0 <= row < len(MAP) and 0 <= column < len(MAP[row]):
             return MAP[row][column]
@@ -216,36 +225,34 @@ def draw_array(d):
             if kind(column + 1, row) == unit:
                 d.box("TopMetal1", x + 8.0, y + 2.8, x + PITCH + 1.3, y + 6.5)
                 d.box("Metal5", x + PLATE - 0.5, y + 3.0, x + PITCH + 0.5, y + 6.3)
-            if kind(column, row + 1) == unit:
-                d.box("TopMetal1", x + 2.8, y + 8.0, x + 6.5, y + PITCH + 1.3)
-                d.box("Metal5", x + 3.0, y + PLATE - 0.5, x + 6.3, y + PITCH + 0.5)
 
-    # P rows to the spines on the left, across unit a
-    for row in (0, len(MAP) - 1):
-        x, y = plate_x(MAP[row].index("P") + 1), plate_y(row + 1)
-        d.topvia2(x + 2.4, y + 5.4, x + 6.9, y + 7.4)
-        d.box("TopMetal2", SPINE_X[0], y + 5.4, x + 6.9, y + 7.4)
-        d.via4(x + 2.0, y + 5.4, x + 7.3, y + 7.4)
-        d.box("Metal4", SPINE_X[0], y + 5.4, x + 7.3, y + 7.4)
-
-    # N rows to the spines on the right
-    x, y = plate_x(len(MAP[2])), plate_y(3)
-    d.topvia2(x + 2.4, y + 5.4, x + 6.9, y + 7.4)
-    d.box("TopMetal2", x + 2.4, y + 5.4, right + SPINE_X[1], y + 7.4)
-    d.via4(x + 2.0, y + 5.4, x + 7.3, y + 7.4)
-    d.box("Metal4", x + 2.0, y + 5.4, right + SPINE_X[1], y + 7.4)
-
-    # X spines, labelled at the top
+    # Each row to its own spines, P rows on the left and N rows on the right.
+    # The first row of each half crosses its own injection unit, so the
+    # stubs of the two halves mirror each other.
     top = plate_y(len(MAP)) + 7.4
-    d.box("TopMetal2", SPINE_X[0], -7.0, SPINE_X[1], top)
-    d.label("TopMetal2", "XP", SPINE_X[0], top - 2.0, SPINE_X[1], top)
-    top = plate_y(3) + 7.4
-    d.box("TopMetal2", right + SPINE_X[0], -7.0, right + SPINE_X[1], top)
-    d.label("TopMetal2", "XN", right + SPINE_X[0], top - 2.0, right + SPINE_X[1], top)
+    for row, line in enumerate(MAP):
+        y = plate_y(row + 1)
+        if "P" in line:
+            x = plate_x(line.index("P") + 1)
+            d.topvia2(x + 2.4, y + 5.4, x + 6.9, y + 7.4)
+            d.box("TopMetal2", SPINE_X[0], y + 5.4, x + 6.9, y + 7.4)
+            d.via4(x + 2.0, y + 5.4, x + 7.3, y + 7.4)
+            d.box("Metal4", SPINE_X[0], y + 5.4, x + 7.3, y + 7.4)
+        else:
+            x = plate_x(line.rindex("N") + 1)
+            d.topvia2(x + 2.4, y + 5.4, x + 6.9, y + 7.4)
+            d.box("TopMetal2", x + 2.4, y + 5.4, right + SPINE_X[1], y + 7.4)
+            d.via4(x + 2.0, y + 5.4, x + 7.3, y + 7.4)
+            d.box("Metal4", x + 2.0, y + 5.4, right + SPINE_X[1], y + 7.4)
 
-    # input spines and pins at the sides
+    # X and input spines, both halves to the top row, labelled at the top
+    for x, name in ((0, "XP"), (right, "XN")):
+        d.box("TopMetal2", x + SPINE_X[0], -7.0, x + SPINE_X[1], top)
+        d.label("TopMetal2", name, x + SPINE_X[0], top - 2.0, x + SPINE_X[1], top)
+        d.box("Metal4", x + SPINE_X[0], plate_y(1) + 5.4, x + SPINE_X[1], top)
+
+    # input pins at the sides
     middle = plate_y(3) + 5.4
-    d.box("Metal4", SPINE_X[0], plate_y(1) + 5.4, SPINE_X[1], plate_y(len(MAP)) + 7.4)
     d.box("Metal4", -FRAME - 1.5, middle, SPINE_X[1], middle + 2.0)
     d.label("Metal4", "INP", -FRAME - 1.5, middle, -FRAME - 0.5, middle + 2.0)
     d.box("Metal4", right + SPINE_X[0], middle, width + FRAME + 1.5, middle + 2.0)
@@ -256,6 +263,11 @@ def draw_array(d):
         d.topvia2(x, -7.4, x + 2.5, -5.0)
         d.topvia1(x, -7.4, x + 2.5, -5.0)
         d.via4(x + 0.32, -7.08, x + 2.18, -5.32)
+
+    # XN trim stub, from the spine stack up under the frame
+    x = right + SPINE_X[1] + 1.0
+    d.box("Metal4", right + SPINE_X[0] + 0.07, -7.08, x + 1.0, -5.32)
+    d.box("Metal4", x, -7.08, x + 1.0, -FRAME + XN_TRIM)
 
 
 def draw_injection(d, x, y, mirrored):
@@ -345,6 +357,11 @@ def draw_half(d, mirrored, gates):
     # plate bar from plate A to the last switch
     line = y0 + BUSES["PLATE"]
     d.box("Metal4", plate_x(1) - 0.72, line - 0.2, SWITCH_X + 2 * GATE_PITCH + 1.53, line + 0.2)
+
+    # plate P trim stub, up under the frame between the first two switches
+    if not mirrored:
+        x = SWITCH_X + 4.5
+        d.box("Metal4", x, line - 0.2, x + 1.0, line - 0.2 + PLATE_TRIM)
 
     # X feed from the spine stack
     line = y0 + BUSES["X"]
