@@ -73,7 +73,7 @@ error against V_REF moves the window by 4 mV per mV.
    * - V_H - V_L
      - 90 mV
    * - V_M = (V_H + V_L)/2
-     - 346.9 mV, within 0.5 mV of V_REF - 3.1 mV
+     - 346.7 mV, within 0.5 mV of V_REF - 3.3 mV
    * - sensor source impedance
      - 10 kOhm per side
 
@@ -305,7 +305,9 @@ V_H, and both comparators are held reset. After RESET_N rises, DEC fires a few
 times (seven at every corner) until the nodes are inside a window. The logic
 must ignore events for 5 us after RESET_N rises. RESET_N should rise once the
 bias has settled. Released 1 us earlier, at 3 us after a 1 us supply ramp,
-the window measured at slow grew from 1.71 to 1.96 steps.
+the window measured at slow grew from 1.71 to 1.96 steps. The triangle and
+ripple benches start from the operating point with the supply up and release
+RESET_N after 0.5 us, the settled case, and V_M is set for that case.
 
 7.3 Held input
 --------------
@@ -347,6 +349,35 @@ leakage.
      - about 0.18 ms
      - about 0.09 ms
 
+7.4 Mismatch
+------------
+
+The threshold difference of the two comparators (sigma 1.6 mV) parts the up
+and down steps, because each step is k times the level difference plus twice
+the distance from the firing threshold to half the sum of the nodes. The
+30-sample mismatch triangle at tt (make mismatch at commit fabe8c5,
+extracted, doc/records/mismatch_triangle.txt) gives the figures below. Every
+sample has 24 INC events, and nine of the thirty also meet the DEC count, the
+code return and the window, which is the untrimmed yield.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over 30 samples
+   * - INC events on the rising half
+     - 24 in every sample
+   * - DEC events on the falling half
+     - 22 to 25, 24 in 9 samples
+   * - code return
+     - -1 to 2, 0 in 9 samples
+   * - window
+     - 1.003 to 2.056 steps, 2 samples above 2
+   * - mean down step over mean up step, less one
+     - -6.7 % to +7.6 %
+   * - untrimmed yield (24 and 24 events, code return 0, window 1 to 2 steps)
+     - 9 of 30
+
 8. Limitations
 ==============
 
@@ -357,10 +388,14 @@ The items below are known and listed as open in the sign-off.
   after about 0.2 ms and then keeps firing in INC and DEC pairs.
 * Up and down steps scale with the threshold of the comparator that fired, so
   a threshold difference makes the code walk on repeated full-scale cycles.
-  The recorded full-scale sweep at tt already ends one code high.
+  Without mismatch, the recorded full-scale sweep at tt still ends one code
+  high, because the sum of the nodes settles 0.4 mV higher on rising sweeps
+  than on falling ones on the drawn array.
 * The step grows with the input slope through the loop delay, so a slow rise
   and a fast fall of many levels can end off by a code.
 * The comparator's trip on a 9 mV/us ramp is 110 ns at tt and 148 ns at slow,
   over the budget of 80 ns and 120 ns.
-* The untrimmed yield over mismatch has not been run (make mismatch).
-* Offset calibration at start-up is later work.
+* The untrimmed yield of the 24-level triangle over mismatch is 9 of 30
+  samples at tt, because the comparators' threshold difference parts the up
+  and down steps. Offset calibration at start-up, later work, is needed for
+  an exact count.

@@ -360,8 +360,62 @@ and the triangle's shorter ones. A half-range variant of the sweep deck
 of 10.875 and 10.914 mV, 0.36 % apart, on the extracted core, and 9.816 and
 9.813 mV, 0.03 % apart, on the schematics without their wire estimates, both
 with a code return of 0. The split therefore comes with the drawn array or
-comparators. Which of their parasitics makes it has not been found yet, and
-the row stays open.
+comparators.
+
+The sum X_P + X_N, read from the sweeps' waveform files, settles about
+0.4 mV higher on rising sweeps than on falling ones, and each share pulls it
+back by only k of its error, so the offset takes about 11 events to build.
+That is why long sweeps show the split and a 24-level triangle shows less of
+it. The step at the nodes is k times the level difference plus twice the
+distance from V_REF down to half the sum, so a sum that differs between the
+directions gives steps that differ by the same amount. The attempts, all at
+tt on a half-range sweep from -370 to +370 mV (a scratch copy of the sweep
+deck, 37 us each way, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Mean up and down steps
+     - Split
+   * - schematics, no wire estimates (reference)
+     - 9.816 and 9.813 mV
+     - -0.03 %
+   * - schematics with the drawn array's P and N differences added as
+       capacitors (XP to VSS 5.7 fF more, INN to XN 2.0 fF, plate N to VSS
+       0.57 fF, INP to plate N 0.32 fF), a diagnosis
+     - 9.848 and 9.885 mV
+     - 0.375 %, code return 1
+   * - attempt 1, commit bfefb24: each N row wired to the XN spine as the P
+       rows are to XP, both spines to the top row, trim stubs of 15 um on XN
+       and 4.4 um on plate P, so that each half's k and g match the other
+       half's mirrored event within 0.014 % at every corner (array bench)
+     - 10.939 and 10.969 mV extracted
+     - 0.27 %
+   * - a second diagnosis: the couplings of about 7 fF between neighbouring
+       switch gate lines taken out of the extracted netlist, schematic
+       comparators
+     - 10.845 and 10.876 mV
+     - 0.29 %
+   * - attempt 2: VSS shields drawn between the gate-line pairs, extracted
+       core (not kept)
+     - 10.942 and 10.973 mV
+     - 0.28 %
+
+The full-scale sweep on attempt 1 (signoff sim records/records.toml
+fullscale, tt, not kept in doc/records) still gave 135 INC and 134 DEC events,
+with steps of 10.935 and 10.975 mV, 0.37 % apart against 0.45 % before. The
+input-gain part of the split is gone, since the sum now drifts the same way
+in both directions, but the sum still sits 0.39 mV higher on rising sweeps,
+as an effective k of the N half about 0.4 % above that of the P half would
+make it. The array bench does not show this, because it drives the switch
+gates from ideal sources and holds the inputs still. Two suspects are left
+untested: a 0.41 fF shortfall of X_P to plate P that was balanced against a
+surplus of plate P to VSS, and the 0.32 fF from INP to plate N. The next step
+is a bench of a few microseconds that runs INC and DEC events through the
+decoder on the extracted array and reads the change of the sum per event.
+The row stays open with its best figure, a code return of 1, after two
+recorded attempts.
 
 4.8 Hold record cut short
 -------------------------
