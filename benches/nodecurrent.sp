@@ -24,6 +24,10 @@ vholdn  xdut.xn 0 {vref-3m}
 * afterwards, the bias through the core's supply current.
 .nodeset v(xdut.xdecoder.busy)=0 v(xdut.xdecoder.busy_b)={vdd}
 
+* The kit's PSP103 has no Newton limiting, and at slow the operating point
+* ran away unless both comparator tails start near their running level.
+.nodeset v(xdut.xcmpp.tail)={vdd-0.28} v(xdut.xcmpn.tail)={vdd-0.28}
+
 .save i(vdd_src) i(vholdp) i(vholdn) v(xdut.s1) v(xdut.rst) v(ev_up) v(ev_dn)
 
 .control

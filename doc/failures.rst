@@ -446,3 +446,16 @@ one the product sees, because RESET_N must rise once the bias has settled, so
 vm was lowered from 0.3469 to 0.3467 V, which widens the window by four times
 the change. The slow and fast triangles of commit 74d5528 then gave 1.55 and
 1.50 steps. The release bench keeps the supply ramp and the 4 us release.
+
+4.10 Operating point lost at slow
+---------------------------------
+
+After the comparator's tail was drawn as two 12.25 um fingers (commit
+fabe8c5), the node-current bench's operating point ran away at slow, with
+every node voltage NaN after gmin and source stepping, while tt and fast
+still converged. The clean-clone CI run of commit bfefb24 showed it as an
+error on the node-current rows, which the pending list held open for the
+fast corner's figure. The array change alone (commit bfefb24 without the
+tail) converged. A nodeset of VDD - 0.28 V on both comparator tails, near
+their running level, brings the operating point back at every corner, and
+the slow corner reads 1.39 pA into each node again.
