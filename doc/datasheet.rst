@@ -16,7 +16,7 @@ event. The charge-sharing array and the comparators are drawn, and every
 converter and comparator figure below comes from their extracted netlists
 (capacitance only), with the bias and the decoder as schematics with
 estimated wire loads. No figure comes from the model yet. Figures marked CI
-come from the clean-clone CI run of commit 6f16f71, and the recorded runs
+come from the clean-clone CI run of commit d8076bc, and the recorded runs
 name their own commit (doc/records/).
 
 2. Ports
@@ -104,22 +104,22 @@ the array and the comparators from their layouts, the rest schematic.
      - triangle, CI
    * - injected step spread
      - 0.2 LSB
-     - 0.0071 / 0.0099 / 0.0050 LSB
+     - 0.0058 / 0.0109 / 0.0054 LSB
      - extracted
      - triangle, CI
    * - mean step at 20 mV/us
      - 10.0 to 11.2 mV
-     - 10.90 / 10.88 / 10.94 mV
+     - 10.99 / 10.95 / 11.04 mV
      - extracted
      - triangle, CI
    * - mean up and down steps at 20 mV/us
      -
-     - 10.898 and 10.906 / 10.887 and 10.880 / 10.933 and 10.952 mV
+     - 10.970 and 11.002 / 10.939 and 10.967 / 11.025 and 11.057 mV
      - extracted
      - triangle, CI
    * - window of X_P - X_N
      - 1 to 2 steps
-     - 1.62 / 1.70 / 1.52 steps (17.7 / 18.5 / 16.6 mV)
+     - 1.49 / 1.51 / 1.45 steps (16.4 / 16.5 / 16.0 mV)
      - extracted
      - triangle, CI
    * - node gain g
@@ -129,12 +129,12 @@ the array and the comparators from their layouts, the rest schematic.
      - triangle, CI
    * - largest differential disturbance on the sensor pins in an event
      -
-     - 26.5 / 18.0 / 27.0 mV
+     - 25.4 / 17.4 / 26.1 mV
      - extracted
      - triangle, CI
    * - RST release after the non-firing node returns below V_REF
      - at least 10 ns
-     - 28.7 / 36.3 / 22.6 ns
+     - 28.2 / 35.1 / 22.2 ns
      - extracted
      - triangle, CI
    * - full-scale code return and span
@@ -144,27 +144,27 @@ the array and the comparators from their layouts, the rest schematic.
      - make fullscale at b44393c
    * - comparator delay at 10 mV overdrive
      - 80 ns
-     - 45.1 / 58.6 / 39.8 ns
+     - 44.9 / 58.0 / 39.7 ns
      - extracted
      - comparator, CI
    * - comparator trip on a 9 mV/us ramp
      - 80 ns (tt), 120 ns
-     - 109.8 / 147.7 / 90.9 ns (not met)
+     - 109.3 / 145.5 / 90.9 ns (not met)
      - extracted
      - comparator, CI
    * - comparator systematic offset
      - 0.3 mV
-     - 0.000 / -0.003 / 0.000 mV
+     - 0.000 / -0.002 / 0.000 mV
      - extracted
      - comparator, CI
    * - threshold-difference sigma, 30 samples
      - 2 mV
-     - 1.64 mV (tt)
+     - 1.60 mV (tt)
      - extracted
      - pair, CI
    * - current into each node X, converter idle
      - 10 pA
-     - 4.5 / 1.4 / 20.9 pA (not met at fast)
+     - 4.5 / 1.4 / 20.7 pA (not met at fast)
      - extracted
      - nodecurrent, CI
    * - events in 20 us of 25 MHz, 30 mV VDD ripple
@@ -174,7 +174,7 @@ the array and the comparators from their layouts, the rest schematic.
      - ripple, CI
    * - static power, core alone
      - 15 uW
-     - 7.12 uW (tt)
+     - 7.11 uW (tt)
      - extracted
      - idle, CI
    * - bias current 20 us after a 1 us or 1 ms ramp
@@ -198,10 +198,11 @@ the array and the comparators from their layouts, the rest schematic.
      - extracted
      - make catchup at 8d9b684
 
-The full-scale sweep takes about 80 minutes and is not part of CI. Its
-recorded run returns one code high, because its mean down step is 0.45 %
-larger than its mean up step, which the 24-level triangle does not show
-(Design failures, section 4.7).
+The full-scale sweep takes over an hour and is not part of CI. Its recorded
+run returns one code high, because its mean down step is 0.45 % larger than
+its mean up step. The sum of the nodes settles higher on rising sweeps than
+on falling ones, and it takes about 11 events to do so, which is why the
+24-level triangle shows a smaller split (Design failures, section 4.7).
 
 Each event kicks the sensor pins by the largest disturbance in the table, a
 differential spike that settles with a time constant of about 2 ns. When S1
@@ -221,7 +222,7 @@ The array and the comparator are drawn by KLayout scripts in layout/ from the
 kit's PCells, with their own wiring. Each has an analog sign-off
 configuration of its own (signoff/csarray.toml, signoff/comparator.toml),
 which passes the kit's DRC with no error and matches its schematic in LVS.
-The table gives the figures of the clean-clone CI run of commit 6f16f71.
+The table gives the figures of the clean-clone CI run of commit d8076bc.
 
 .. list-table::
    :header-rows: 1
@@ -233,18 +234,19 @@ The table gives the figures of the clean-clone CI run of commit 6f16f71.
      - Block row
    * - csarray
      - 7783 um2
-     - 192 fF
+     - 211 fF
      - twenty MIM units in rows P N N P, centroids of both halves at the
        array centre, a ring of 22 dummies on VSS; each PMOS half in its own
-       n-well
-     - held LSB 10.48 to 10.67 mV (limit 10.0 to 11.2 mV)
+       n-well; both halves wired alike, with trim stubs on XN and plate P so
+       that their share ratio and node gain match within 0.014 %
+     - held LSB 10.64 / 10.55 / 10.75 mV (limit 10.0 to 11.2 mV)
    * - comparator
      - 1501 um2 (53.4 x 28.1 um)
-     - 89 fF
+     - 78 fF
      - input pair as one ten-finger device, dummy A A B B B B A A dummy, in an
        n-well on the common source; mirror pair d A B B A d; tail as two
        12.25 um fingers, matched to nothing
-     - delay 45.1 / 58.7 / 39.7 ns at 10 mV overdrive (limit 80 ns)
+     - delay 44.9 / 58.1 / 39.6 ns at 10 mV overdrive (limit 80 ns)
 
 .. image:: plots/csarray_layout.png
 
@@ -335,18 +337,18 @@ leakage.
      - First event, input half way to an edge
    * - tt
      - 4.5 pA
-     - 14.6 mV
-     - about 0.9 ms
-     - about 0.45 ms
+     - 13.5 mV
+     - about 0.8 ms
+     - about 0.4 ms
    * - slow
      - 1.4 pA
-     - 15.5 mV
-     - about 3 ms
-     - about 1.5 ms
+     - 13.8 mV
+     - about 2.7 ms
+     - about 1.4 ms
    * - fast
-     - 20.9 pA
-     - 13.5 mV
-     - about 0.18 ms
+     - 20.7 pA
+     - 13.0 mV
+     - about 0.17 ms
      - about 0.09 ms
 
 7.4 Mismatch

@@ -114,13 +114,15 @@ as pending is not built yet and stands in the pending list of the sign-off.
        1 mV threshold difference makes them differ by 2 %, so a full-scale
        cycle ends about 3 codes off and the error repeats every cycle.
      - Serious
-     - Holds. The pair bench gives a threshold-difference sigma of 1.64 mV
-       on the extracted comparators (CI run of 6f16f71), so at one sigma the
-       two steps differ by about 3 %. Even with no mismatch, the recorded
-       full-scale sweep at tt ended one code high, its down steps 0.45 %
-       larger than its up steps (Design failures, section 4.7). Open: the
-       remedy is the start-up offset trim or chopping the comparators
-       between halves, both an architecture change.
+     - Holds. The pair bench gives a threshold-difference sigma of 1.60 mV
+       on the extracted comparators (CI run of d8076bc), and the 30-sample
+       mismatch triangle (make mismatch at fabe8c5) shows up and down steps
+       apart by -6.7 % to +7.6 %, with 9 of 30 samples keeping exact counts.
+       Even with no mismatch, the recorded full-scale sweep at tt ended one
+       code high, its down steps 0.45 % larger than its up steps (Design
+       failures, section 4.7). Open: the remedy is the start-up offset trim
+       or chopping the comparators between halves, both an architecture
+       change.
      - full-scale record (code return row, pending), and pending (model run
        with a 3-sigma threshold difference).
    * - C2
@@ -225,9 +227,11 @@ state of the design that answers it.
      - At about 16 s per simulated microsecond with 261 devices the
        full-scale sweep alone took about 44 minutes, over CI's 30.
      - Serious
-     - A decoder of 94 devices, and converter benches that find the window
-       centre in one paused run instead of three resets. The full-scale
-       sweep is the recorded run make fullscale.
+     - A decoder of 79 transistors, converter benches that find the window
+       centre in one paused run instead of three resets and start from the
+       operating point, and a comparator tail drawn as two fingers. CI took
+       19.4 minutes and its benches 99 minutes (clean-clone CI run of
+       d8076bc). The full-scale sweep is the recorded run make fullscale.
      - CI duration and the README's bench times.
    * - F9
      - RST was released about 7 ns after S1 closed at fast, while the

@@ -26,41 +26,40 @@ drawn (layout/), and every converter and comparator figure comes from their
 extracted netlists, with the bias and the decoder as schematics with
 estimated wire loads. No figure comes from the model, which does not exist
 yet. Rows not met or not built stand in signoff/pending. CI is the
-clean-clone CI run of commit 6f16f71, which ended SIGNOFF OPEN with every
-failed item on the pending list. The clean-clone CI run of commit 562a229,
-whose changes from 6f16f71 are documents and the pending list, ended the
-same way with the same figures and gave the bench times below. The commits
-after 562a229 change documents, the pending list, the stop time of the
-recorded hold bench and the cores of the recorded mismatch run. Three
+clean-clone CI run of commit d8076bc, which ended SIGNOFF OPEN with every
+failed item on the pending list, and SIGNOFF PASS for the array and the
+comparator configurations. It also gave the bench times below. Three
 figures in one cell are tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
 |---|---|---|---|---|---|
 | triangle INC / DEC events | 24 / 24 | 24 / 24 at every corner | every, extracted | triangle | CI |
 | triangle code return | 0 | 0 / 0 / 0 | every, extracted | triangle | CI |
-| injected step spread | at most 0.2 LSB | 0.0071 / 0.0099 / 0.0050 LSB | every, extracted | triangle | CI |
-| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.90 / 10.88 / 10.94 mV | every, extracted | triangle | CI |
-| window in steps (project) | 1 to 2 | 1.62 / 1.70 / 1.52 | every, extracted | triangle | CI |
-| RST release margin (project) | at least 10 ns | 28.7 / 36.3 / 22.6 ns | every, extracted | triangle | CI |
+| injected step spread | at most 0.2 LSB | 0.0058 / 0.0109 / 0.0054 LSB | every, extracted | triangle | CI |
+| mean step at 20 mV/us (project) | 10.0 to 11.2 mV | 10.99 / 10.95 / 11.04 mV | every, extracted | triangle | CI |
+| window in steps (project) | 1 to 2 | 1.49 / 1.51 / 1.45 | every, extracted | triangle | CI |
+| RST release margin (project) | at least 10 ns | 28.2 / 35.1 / 22.2 ns | every, extracted | triangle | CI |
 | full-scale code return | 0 | 1, not met | tt, extracted | fullscale | make fullscale at b44393c |
 | full-scale code span | 132 to 148 | 135 | tt, extracted | fullscale | make fullscale at b44393c |
-| comparator delay at 10 mV overdrive | at most 80 ns | 45.1 / 58.6 / 39.8 ns | every, extracted | comparator | CI |
-| threshold-difference sigma | at most 2 mV | 1.64 mV over 30 samples | tt, extracted | pair | CI |
+| comparator delay at 10 mV overdrive | at most 80 ns | 44.9 / 58.0 / 39.7 ns | every, extracted | comparator | CI |
+| threshold-difference sigma | at most 2 mV | 1.60 mV over 30 samples | tt, extracted | pair | CI |
 | events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every, extracted | ripple | CI |
-| static power, core alone | at most 15 uW | 7.12 uW | tt, extracted | idle | CI |
+| static power, core alone | at most 15 uW | 7.11 uW | tt, extracted | idle | CI |
 | bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | CI |
 | bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | CI |
 | start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every, extracted | release | CI |
 | events 5 to 25 us after RESET_N (project) | 0 | 0 / 0 / 0 | every, extracted | release | CI |
-| current into each node X (project) | at most 10 pA | 4.5 / 1.4 / 20.9 pA, not met at fast | every, extracted | nodecurrent | CI |
-| comparator offset (project) | within 0.3 mV | 0.000 / -0.003 / 0.000 mV | every, extracted | comparator | CI |
+| current into each node X (project) | at most 10 pA | 4.5 / 1.4 / 20.7 pA, not met at fast | every, extracted | nodecurrent | CI |
+| comparator offset (project) | within 0.3 mV | 0.000 / -0.002 / 0.000 mV | every, extracted | comparator | CI |
 | comparator recovery 0.5 mV below threshold (project) | no event | none at any corner | every, extracted | comparator | CI |
-| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 109.8 / 147.7 / 90.9 ns, not met | every, extracted | comparator | CI |
-| decoder gaps (project) | at least 3 ns | 6.6 / 10.7 / 4.3 ns and 7.5 / 8.9 / 7.4 ns | every | decoder | CI |
-| RST hold after S1 closes (project) | at least 18 ns | 32.4 / 40.5 / 26.3 ns, 20.2 ns at fast and 1.08 V | every | decoder | CI |
-| decoder strobe (project) | 40 to 100 ns | 67.2 / 87.7 / 53.6 ns, 40.4 ns at fast and 1.08 V | every | decoder | CI |
-| array held LSB (project) | 10.0 to 11.2 mV | 10.48 to 10.67 mV | every, extracted | csarray | CI |
+| comparator trip on a 9 mV/us ramp (project) | 80 ns tt, 120 ns | 109.3 / 145.5 / 90.9 ns, not met | every, extracted | comparator | CI |
+| decoder gaps (project) | at least 3 ns | 6.6 / 10.6 / 4.3 ns and 7.5 / 8.8 / 7.4 ns | every | decoder | CI |
+| RST hold after S1 closes (project) | at least 18 ns | 32.7 / 40.3 / 26.4 ns, 20.2 ns at fast and 1.08 V | every | decoder | CI |
+| decoder strobe (project) | 40 to 100 ns | 66.8 / 87.4 / 53.7 ns, 40.4 ns at fast and 1.08 V | every | decoder | CI |
+| array held LSB (project) | 10.0 to 11.2 mV | 10.64 / 10.55 / 10.75 mV | every, extracted | csarray | CI |
 | DRC and LVS of the array and the comparator | clean, match | clean, match | | csarray, comparator | CI |
+| 24-level triangle over mismatch, untrimmed (project) | 24 / 24 events, code return 0, window 1 to 2 | 9 of 30 samples, not met | tt, extracted | triangle | make mismatch at fabe8c5 |
+| held input at the window centre (record) | | first event after 156 us, then 187 per ms | fast, extracted | hold | make hold at fabe8c5 |
 | SNDR, model agreement, logic, flow | | not built | | | |
 
 The static power covers the converter core alone, because the counter and
@@ -72,10 +71,14 @@ comparator's stage2 clear device with its gate on VDD, in the schematic and
 the layout) by the recovery row, and tests/faults/clear_gate_on_vdd.patch
 (the same slip in the layout alone) by LVS.
 
-The full-scale sweep simulates about 180 us of the converter and takes about
-80 minutes, so it is a recorded run outside CI and its two rows stay on the
-pending list. Its recorded run at tt returned one code high (Design failures,
-section 4.7). The catch-up run at slow gave 1, 2 and 3 events for steps of
+The full-scale sweep simulates about 160 us of the converter and takes over an
+hour, so it is a recorded run outside CI and its two rows stay on the
+pending list. Its recorded run at tt returned one code high, because the sum
+of the nodes settles higher on rising sweeps than on falling ones on the drawn
+array, and two recorded attempts have not yet closed it (Design failures,
+section 4.7). The mismatch record shows the same effect, far larger, from the
+comparators' threshold difference: 9 of 30 samples keep exact counts without
+an offset trim, which the specification leaves to later work. The catch-up run at slow gave 1, 2 and 3 events for steps of
 1.5, 2.5 and 3.5 LSB, as the window allows, and the crossings run each
 block's short bench at the supply, temperature and passive crossings.
 doc/records/ keeps these records.
@@ -131,30 +134,30 @@ records/records.toml and write their output to doc/records/.
 ## Bench run times
 
 The table gives the wall time of each run in the clean-clone CI run of commit
-562a229 on 8 cores. A recorded hold run shared the machine for its first
-three minutes, and nothing else ran after that.
+d8076bc on 8 cores, with nothing else running on the machine.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| triangle | 3 corners | 19.7 to 20.9 min | 60.5 min |
-| ripple | 3 corners | 16.6 to 18.4 min | 52.7 min |
-| release | 3 corners | 11.8 to 12.2 min | 36.2 min |
-| comparator | 3 corners | 1.9 to 2.0 min | 5.8 min |
-| pair | 30 samples at tt | 6 to 14 s | 5.4 min |
-| decoder | 3 corners and fast at 1.08 V | 1.1 min | 4.4 min |
-| idle | tt | 3.9 min | 3.9 min |
+| triangle | 3 corners | 12.2 to 12.5 min | 37.1 min |
+| ripple | 3 corners | 8.7 to 9.0 min | 26.3 min |
+| release | 3 corners | 7.4 to 8.7 min | 24.7 min |
+| comparator | 3 corners | 1.0 to 1.1 min | 3.1 min |
+| pair | 30 samples at tt | 5 to 8 s | 2.9 min |
+| decoder | 3 corners and fast at 1.08 V | 0.7 min | 2.9 min |
+| idle | tt | 1.6 min | 1.6 min |
 | nodecurrent, startup | 3 corners | a few seconds | 0.2 min |
-| planted faults | 3 | | about 2 min of wall time |
+| planted faults | 3 | | about 1.5 min of wall time |
 | csarray and comparator configurations | DRC, LVS, extraction, block bench | | about 1 min of wall time |
 
-The whole CI run took 29.5 minutes of wall time, just inside the 30 minutes
-budgeted, and the bench run times add up to 169 minutes, over the 150
-minutes that would let a 2-core machine finish inside CI's 120-minute limit
-with margin. On 2 cores the benches alone would take about 85 minutes. The
-runs grew because the extracted comparator holds 48 devices, one for every
-drawn finger and dummy, against 24 in its schematic, so the core simulates
-about 209 devices instead of 161, and a converter run now costs about 25 s
-per simulated microsecond. The triangle simulates 45 to 50 us, the ripple
-run 40 to 45 us and the release run 25 us, every converter deck capping the
-step at 0.2 ns (Design failures, section 4.2). The overrun and the
-triangle's 10-minute budget stand in signoff/pending.
+The whole CI run took 19.4 minutes of wall time against the 30 minutes
+budgeted, and the bench run times add up to 99 minutes, inside the 150
+minutes that let a 2-core machine finish within CI's 120-minute limit. The
+core simulates about 176 devices, 39 in each extracted comparator, and a
+converter run costs about 18 s per simulated microsecond with every deck
+capping the step at 0.2 ns (Design failures, section 4.2). The converter
+benches start from the operating point with the supply up and release
+RESET_N after 0.5 us, except the release bench, which ramps the supply from
+0 V. The triangle simulates 40 to 42 us: start-up events, the two
+approaches at 1 mV/us that its window row is measured on, and the 24-level
+triangle at 20 mV/us, which alone takes 27 us. It stays over its 10-minute
+budget, which stands in signoff/pending.
