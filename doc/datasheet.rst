@@ -395,7 +395,7 @@ The items below are known and listed as open in the sign-off.
   than on falling ones on the drawn array.
 * The step grows with the input slope through the loop delay, so a slow rise
   and a fast fall of many levels can end off by a code.
-* The comparator's trip on a 9 mV/us ramp is 110 ns at tt and 148 ns at slow,
+* The comparator's trip on a 9 mV/us ramp is 109 ns at tt and 146 ns at slow,
   over the budget of 80 ns and 120 ns.
 * The untrimmed yield of the 24-level triangle over mismatch is 9 of 30
   samples at tt, because the comparators' threshold difference parts the up
