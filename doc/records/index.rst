@@ -47,6 +47,15 @@ the bias and the decoder as schematics.
      - input held at its window centre for 300 us: each node drifts by
        20.9 uV/us (about 23 pA on 1.1 pF), the first event comes 156 us
        into the hold, then 187 events per ms (28 in all)
+   * - mismatch_triangle.txt
+     - make mismatch
+     - tt, 30 fixed-seed samples
+     - fabe8c5
+     - 113 min on 5 cores, machine shared
+     - 24 INC events in every sample, 22 to 25 DEC, code return -1 to 2,
+       window 1.003 to 2.056 steps, up and down steps apart by -6.7 % to
+       +7.6 %; untrimmed yield 9 of 30 (three record rows missed, on the
+       pending list)
    * - fault_no_gap2_triangle.txt
      - signoff sim signoff/seacross.toml triangle --corner tt, with
        tests/faults/no_gap2.patch applied
@@ -67,7 +76,8 @@ was 346.6 mV for these runs, 346.9 mV from commit 8f4f7f9 and is 346.7 mV
 since commit 74d5528, when the converter benches began to start from the
 operating point with the supply up (Design failures, section 4.9).
 
-The hold record replaces a run that stopped before the end of its hold
-(Design failures, section 4.8). Its window centre is found at 5 mV/us, so
-the window it prints (18.0 mV) is wider than the 1 mV/us triangle's by the
-comparators' delay on that slope.
+The hold and mismatch records were made before the array's halves were
+balanced (commit bfefb24). The hold record replaces a run that stopped before
+the end of its hold (Design failures, section 4.8). Its window centre is found
+at 5 mV/us, so the window it prints (18.0 mV) is wider than the 1 mV/us
+triangle's by the comparators' delay on that slope.
