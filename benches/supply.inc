@@ -2,8 +2,8 @@
 * ============================================================================
 * supply.inc -- supply ramp from 0 V, reset released after it
 * ============================================================================
-* RESET_N rises 3 us after the ramp, once the bias has settled at every
-* corner.
+* RESET_N rises 3 us after the ramp, when the bias current is within 10 % of
+* its final value at every corner.
 .param   trel = 4u
 .csparam trel = {trel}
 
