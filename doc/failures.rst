@@ -166,6 +166,18 @@ the centre of the window, and away from it the difference pulls the node
 back towards the mid level, with a time constant estimated at about 0.2 s
 at fast from the measured off currents.
 
+2.9 Tail drawn short of current
+------------------------------
+
+To cut the extracted comparator from 48 devices to 39, the tail's eleven
+2u/4u units were to be drawn as two 11 um fingers of the same total width.
+Operating points of the kit's model against eleven copies of the bias unit,
+drain at 0.65 to 0.8 V, gave 90 % of the unit current at every corner for
+two 11 um fingers and 73 % for one 22 um finger, because the model's current
+per micron falls with finger width. The tail is two 12.25 um fingers
+(w=24.5u, ng=2), which carry 100 % at tt, 101.3 % at slow and 99.2 % at
+fast, and the comparator's delay moved by less than 1 ns at every corner.
+
 3. Decoder
 ==========
 
