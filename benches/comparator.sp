@@ -8,6 +8,7 @@ comparator testbench
 
 .param thr={vref}
 .param tri=1 step=0 ramp=0 reset=0 kick=0 recover=0
+.param overdrive=10m ramp_low=-9m ramp_high=9m ramp_start=1u ramp_end=3u
 .csparam half={vdd/2}
 .csparam vref_level={vref}
 
@@ -23,8 +24,8 @@ xbias   vbp     vbn     vddb    0       bias
 * The segments sit in series and each is scaled by its own enable, so a run
 * switches them with alterparam and reset. INP sees 10 kOhm and 1 ns edges.
 vtri    in1     0       pwl(0 {-4m*tri} 2u {-4m*tri} 10u {4m*tri} 18u {-4m*tri})
-vstep   in2     in1     pwl(0 {-10m*step} 1u {-10m*step} 1.001u {10m*step})
-vramp   in3     in2     pwl(0 {-9m*ramp} 1u {-9m*ramp} 3u {9m*ramp})
+vstep   in2     in1     pwl(0 {-overdrive*step} 1u {-overdrive*step} 1.001u {overdrive*step})
+vramp   in3     in2     pwl(0 {ramp_low*ramp} {ramp_start} {ramp_low*ramp} {ramp_end} {ramp_high*ramp})
 vreset  in4     in3     pwl(0 {10m*reset} 0.55u {10m*reset} 0.551u {40m*reset}
 +                           0.6u {40m*reset} 0.601u {-20m*reset} 0.65u {-20m*reset}
 +                           0.651u {10m*reset})
@@ -113,6 +114,34 @@ let delay_ns = (tdelay - 1.0005u)*1e9
 print delay_ns
 
 * ----------------------------------------------------------------------------
+* delay at 3 mV and 30 mV overdrive, same step shape
+* ----------------------------------------------------------------------------
+alterparam overdrive = 3m
+reset
+tran 0.2n 1.3u
+let tdelay = 0
+meas tran tdelay when v(out)=half rise=1
+if tdelay = 0
+  echo "error: no output edge after the 3 mV step"
+  quit 1
+end
+let delay3_ns = (tdelay - 1.0005u)*1e9
+print delay3_ns
+
+alterparam overdrive = 30m
+reset
+tran 0.2n 1.3u
+let tdelay = 0
+meas tran tdelay when v(out)=half rise=1
+if tdelay = 0
+  echo "error: no output edge after the 30 mV step"
+  quit 1
+end
+let delay30_ns = (tdelay - 1.0005u)*1e9
+print delay30_ns
+alterparam overdrive = 10m
+
+* ----------------------------------------------------------------------------
 * trip on a 9 mV/us ramp that crosses the threshold at 2 us
 * ----------------------------------------------------------------------------
 alterparam step = 0
@@ -127,6 +156,62 @@ if ttrip = 0
 end
 let ramp_trip_ns = (ttrip - 2u)*1e9
 print ramp_trip_ns
+
+* ----------------------------------------------------------------------------
+* trip on ramps of 1, 3 and 27 mV/us
+* ----------------------------------------------------------------------------
+* Each ramp holds for 0.2 us, then rises for a lead time up to the threshold
+* and a tail beyond it. At slow the trip time moved by under 0.02 ns when the
+* lead was raised to 5 us at 1 mV/us, 3 us at 3 mV/us and 1 us at 27 mV/us,
+* so these leads reach the steady state of the ramp. The segment's corners
+* go back to 1 us and 3 us afterwards, so the later runs keep their time
+* steps.
+alterparam ramp_start = 0.2u
+alterparam ramp_low = -1m
+alterparam ramp_high = 0.6m
+alterparam ramp_end = 1.8u
+reset
+tran 0.2n 1.8u
+let ttrip = 0
+meas tran ttrip when v(out)=half rise=1
+if ttrip = 0
+  echo "error: no output edge on the 1 mV/us ramp"
+  quit 1
+end
+let ramp1_trip_ns = (ttrip - 1.2u)*1e9
+print ramp1_trip_ns
+
+alterparam ramp_low = -2.1m
+alterparam ramp_high = 1.5m
+alterparam ramp_end = 1.4u
+reset
+tran 0.2n 1.4u
+let ttrip = 0
+meas tran ttrip when v(out)=half rise=1
+if ttrip = 0
+  echo "error: no output edge on the 3 mV/us ramp"
+  quit 1
+end
+let ramp3_trip_ns = (ttrip - 0.9u)*1e9
+print ramp3_trip_ns
+
+alterparam ramp_low = -8.1m
+alterparam ramp_high = 8.1m
+alterparam ramp_end = 0.8u
+reset
+tran 0.2n 0.8u
+let ttrip = 0
+meas tran ttrip when v(out)=half rise=1
+if ttrip = 0
+  echo "error: no output edge on the 27 mV/us ramp"
+  quit 1
+end
+let ramp27_trip_ns = (ttrip - 0.5u)*1e9
+print ramp27_trip_ns
+alterparam ramp_start = 1u
+alterparam ramp_low = -9m
+alterparam ramp_high = 9m
+alterparam ramp_end = 3u
 
 * ----------------------------------------------------------------------------
 * reset pulse from 0.5 us to 0.7 us, INP 10 mV above the threshold

@@ -97,6 +97,8 @@ let gap2_ns = 1e3
 let precharge_ns = 1e3
 let rst_lag_ns = 1e3
 let hold_ns = 1e3
+let up_found = 0
+let dn_found = 0
 let k = 1
 while k le 3
   if k eq 1
@@ -121,6 +123,8 @@ while k le 3
   let t_ev_fall = -1
   let t_rst_rise = -1
   let t_rst_fall = -1
+  let t_strobe_rise = -1
+  let t_strobe_fall = -1
   if k eq 2
     meas tran t_change  when v(dec)=$&vmid   rise=1 td=$&tstart
     meas tran t_a_rise  when v(pre_dn)=$&vmid  rise=1 td=$&tstart
@@ -129,6 +133,8 @@ while k le 3
     meas tran t_b_fall  when v(pre_dnb)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_rise when v(ev_dn)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_fall when v(ev_dn)=$&vmid fall=1 td=$&tstart
+    meas tran t_strobe_rise when v(ev_dn)=0.5 rise=1 td=$&tstart
+    meas tran t_strobe_fall when v(ev_dn)=0.5 fall=1 td=$&tstart
   else
     meas tran t_change  when v(inc)=$&vmid   rise=1 td=$&tstart
     meas tran t_a_rise  when v(pre_up)=$&vmid  rise=1 td=$&tstart
@@ -137,6 +143,8 @@ while k le 3
     meas tran t_b_fall  when v(pre_upb)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_rise when v(ev_up)=$&vmid rise=1 td=$&tstart
     meas tran t_ev_fall when v(ev_up)=$&vmid fall=1 td=$&tstart
+    meas tran t_strobe_rise when v(ev_up)=0.5 rise=1 td=$&tstart
+    meas tran t_strobe_fall when v(ev_up)=0.5 fall=1 td=$&tstart
   end
   meas tran t_s1_fall when v(s1)=$&vmid fall=1 td=$&tstart
   meas tran t_s1_rise when v(s1)=$&vmid rise=1 td=$&tstart
@@ -204,6 +212,26 @@ while k le 3
     if hold lt hold_ns
       let hold_ns = hold
     end
+
+    * First up and first down event, each from its own input edge
+    if (t_strobe_rise gt 0) & (t_strobe_fall gt 0)
+      if k eq 1
+        let up_found = 1
+        let up_strobe_ns = (t_strobe_rise - t_change)*1e9
+        let up_open_ns = (s1_open - t_change)*1e9
+        let up_close_ns = (s1_close - t_change)*1e9
+        let up_release_ns = (t_rst_fall - t_change)*1e9
+        let up_strobe_end_ns = (t_strobe_fall - t_change)*1e9
+      end
+      if k eq 2
+        let dn_found = 1
+        let dn_strobe_ns = (t_strobe_rise - t_change)*1e9
+        let dn_open_ns = (s1_open - t_change)*1e9
+        let dn_close_ns = (s1_close - t_change)*1e9
+        let dn_release_ns = (t_rst_fall - t_change)*1e9
+        let dn_strobe_end_ns = (t_strobe_fall - t_change)*1e9
+      end
+    end
   end
   let k = k + 1
 end
@@ -265,5 +293,17 @@ let event_charge = 0
 meas tran event_charge integ i(vdd_dec) from=5.95u to=6.15u
 let event_charge_fc = -event_charge*1e15
 print idle_na event_charge_fc
+
+* ----------------------------------------------------------------------------
+* Phase times of the first up and first down event
+* ----------------------------------------------------------------------------
+* The strobe is timed at 0.5 V, the level at which the converter benches
+* count events. The rest use the definitions of the loop figure.
+if (up_found eq 0) | (dn_found eq 0)
+  echo "decoder: no phase times for the first up or down event"
+  quit 1
+end
+print up_strobe_ns up_open_ns up_close_ns up_release_ns up_strobe_end_ns
+print dn_strobe_ns dn_open_ns dn_close_ns dn_release_ns dn_strobe_end_ns
 .endc
 .end
