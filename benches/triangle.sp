@@ -65,5 +65,6 @@ echo "window $&window" >> triangle.meta
 echo "step20 $&step20" >> triangle.meta
 echo "approach $tapproach" >> triangle.meta
 echo "supply $&supply" >> triangle.meta
+echo "release $&trel" >> triangle.meta
 .endc
 .end

@@ -471,3 +471,78 @@ fast corner's figure. The array change alone (commit bfefb24 without the
 tail) converged. A nodeset of VDD - 0.28 V on both comparator tails, near
 their running level, brings the operating point back at every corner, and
 the slow corner reads 1.39 pA into each node again.
+
+5. Model
+========
+
+5.1 Input taken before the testbench drove it
+---------------------------------------------
+
+The first model runs gave no start-up events with a constant input. The
+model's own initial block read the sensor ports at time zero before the
+testbench had set them, so it took 0 V as the last input sample, and the
+first update after RESET_N rose moved each node by g times 0.6 V. The model
+now takes its input sample and slope afresh when RESET_N rises.
+
+5.2 Leakage drift only at input changes
+---------------------------------------
+
+The nodes were advanced only when the input changed, so a held input froze
+the nodes and a long quiet stretch was integrated in one step, with the
+crossing time interpolated over it. A comparator trip then fell 272 ns in the
+past. The model now also advances every 50 ns, and a project row counts any
+trip that the model schedules in the past (model.late_trips).
+
+5.3 Phase processes at time zero
+--------------------------------
+
+The decoder's phase processes wake on a change of their event number, and the
+simulator woke them once at time zero, which raised EV_DN for good. Each
+process now acts only on the number of the event in progress.
+
+5.4 Loop noise read as a voltage difference
+-------------------------------------------
+
+The charge that S1 leaves when it opens was first read from the .noise
+integral of v(platep) - v(xp) with S1 closed, which gave 1.7 to 1.9 times
+kT over the series capacitance. Above about 18 MHz the 10 kOhm source no
+longer holds the input plate at AC ground, so node X moves with the plate
+and the difference carries noise that no charge stands behind. The noise
+bench now takes the plate's noise with S1 closed, less the part of its DC
+bias resistors, times the plate capacitance over the series capacitance,
+which gives kT/C within 0.1 % on an ideal RC copy.
+
+5.5 Approach event read as a triangle event
+-------------------------------------------
+
+The triangle counts events from 10 ns after the INC that ends its 1 mV/us
+approach. The model placed that INC 135 ns later than the transistors (a
+0.06 mV difference at the node at that slope), where the input already rose
+at 20 mV/us, so it stood inside the comparison and set the event-time error
+(tt, 135 ns). The comparison now starts 0.3 us into the 20 mV/us rise,
+before its first INC, and every event of the rise and the fall is compared.
+
+5.6 Comparator left deaf above its threshold
+--------------------------------------------
+
+Some noise seeds gave SNDRs of 17 to 42 dB at slow where the others gave 53
+dB, and the 10.5 kHz sine gave 13 to 16 dB at every corner. The records
+showed gaps of 0.6 to 0.8 ms with no event while the input swung through
+full scale. A node can step past its threshold when an input sample lands
+at the same moment as an extrapolated update, by rounding alone, and the
+crossing test skipped updates of zero length, so the comparator never saw
+the crossing and stayed deaf until the other comparator fired. The test now
+runs on every update and takes the slope from the input's own slope when the
+update has no length. The seeds then gave 52.2 to 53.8 dB at slow and the
+10.5 kHz sine 43 dB (model bench at commit 99d9277 with the fix, tt, slow
+and fast).
+
+5.7 Input extrapolated past the end of a ramp
+---------------------------------------------
+
+Between input samples the model extrapolated the input from the slope of its
+last two samples, and a constant input sends no further samples, so after a
+ramp ended the model kept extrapolating it. A sweep that stopped at -740 mV
+went on giving DEC events for the 20 us that the input was held. The source
+now gives the slope of each stretch with its sample, and a held input gives a
+slope of zero.
