@@ -15,9 +15,10 @@ decoder sequences the switches, and the strobes EV_UP and EV_DN mark each
 event. The charge-sharing array and the comparators are drawn, and every
 converter and comparator figure below comes from their extracted netlists
 (capacitance only), with the bias and the decoder as schematics with
-estimated wire loads. No figure comes from the model yet. Figures marked CI
-come from the clean-clone CI run of commit d8076bc, and the recorded runs
-name their own commit (doc/records/).
+estimated wire loads. The model figures of section 8 come from the
+real-number model with the parameters of the block benches at the same
+corner. Figures marked CI come from the clean-clone CI run of commit d8076bc,
+and the recorded runs name their own commit (doc/records/).
 
 2. Ports
 ========
@@ -380,21 +381,197 @@ code return and the window, which is the untrimmed yield.
    * - untrimmed yield (24 and 24 events, code return 0, window 1 to 2 steps)
      - 9 of 30
 
-8. Limitations
+8. Model
+========
+
+8.1 Equations
+-------------
+
+The real-number model (model/seacross_model.sv) follows the plan's equations
+with the parameters that the block benches give at the same corner. Each
+node moves with its half of the sensor input by g, or by g / (1 - k) while
+S1 is open, and by its own current I(x) over its capacitance C_X. A
+comparator fires a delay after its node crosses its threshold, and the delay
+is read from the measured trip times on ramps of the node's slope at the
+crossing. The decoder opens S1, precharges the plates and closes S1 at the
+delays measured for that direction, and at S1 closing each node becomes
+x + k (a - x) + delta at the node voltage of that moment, so the step
+carries the input's movement since the crossing. A node still past its
+threshold when RST falls fires after the delay measured for that overdrive.
+Each share adds a seeded Gaussian charge error to each node. The model
+bench (benches/model.py) runs the block benches and the transistor triangle
+through the corner's header and the extracted cells, writes the parameters
+and runs the model in Verilator. The table lists where each parameter comes
+from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench and figures
+   * - thresholds T_INC, T_DEC
+     - comparator (offset_mv), V_REF from the corner
+   * - trip delay against node slope
+     - comparator, ramps of 1, 3, 9 and 27 mV/us, interpolated in log slope,
+       below 1 mV/us by the power law of the two slowest
+   * - delay against overdrive after RST
+     - comparator, steps of 3, 10 and 30 mV
+   * - input gain g, share ratio k, offset delta
+     - csarray, each half, k and delta from two shares with the plates from
+       V_H and from V_L
+   * - node capacitance C_X
+     - csarray, a 2 fC test charge with S1 closed
+   * - phase delays per direction
+     - decoder, from the comparator edge to the strobe, S1 opening and
+       closing, RST release and the strobe's end
+   * - node current I(x)
+     - nodecurrent, linear through the currents 3 and 6 mV below V_REF
+   * - charge error per event
+     - noise (.noise, an estimate), k times the plate's kT/C noise and k
+       (1 - k) times the series charge noise left when S1 opens
+   * - V_H, V_L
+     - the bench's mid level V_M plus and minus V_STEP/2
+
+The SNDR reconstructs the input at 51.2 kS/s by four-point Lagrange
+interpolation through the levels the events crossed, code minus direction
+times (1 - W/2) in LSB with W the model's window in steps. A 4096-point
+record from 2 ms after a start at the sine's zero crossing is windowed by a
+4-term Blackman-Harris window. The signal is the fundamental's bin plus and
+minus four, DC and its four bins are left out, and every other bin up to
+Nyquist counts as noise and distortion. 1.1 kHz and 10.5 kHz fall on bins
+88 and 840.
+
+8.2 Figures
+-----------
+
+The table gives the model's figures. Each run starts at the centre of a
+window found from a DEC and two INC on a 1 mV/us approach, except the SNDR
+records, which start from the reset. The cases are the plan review's (doc/
+design_review.rst). Figures come from the model of commit 679ab10 on the
+block and triangle runs of each corner, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt / slow / fast
+   * - event time against the transistor triangle, largest difference
+     - 50 ns
+     - 25.8 / 31.8 / 17.2 ns
+   * - SNDR, 1.1 kHz full scale
+     - 44 dB (48 dB stretch)
+     - 53.3 / 53.7 / 20.9 dB (not met at fast)
+   * - SNDR, 10.5 kHz full scale
+     - 42 dB (stretch)
+     - 43.2 / 43.8 / 42.9 dB
+   * - SNDR, 1.1 kHz, no charge noise
+     -
+     - 58.3 / 57.2 / 20.8 dB
+   * - SNDR, 1.1 kHz, worst and mean of ten noise seeds
+     - 44 dB
+     - 51.2 and 53.0 / 52.2 and 53.4 / 20.5 and 20.9 dB (not met at fast)
+   * - SNDR, 1.1 kHz, node current raised by half
+     - 44 dB
+     - 53.4 / 53.5 / 21.9 dB (not met at fast)
+   * - SNDR, 112.5 Hz full scale
+     - 44 dB
+     - 4.7 / 53.6 / 9.5 dB (not met at tt and fast)
+   * - code after ten 1.1 kHz cycles, thresholds 6 mV apart
+     - 0
+     - -162 / -161 / -179 (not met)
+   * - code after five sawtooth cycles, 1 mV/us up, 20 mV/us down
+     - 0
+     - 20 / 21 / 25 (not met)
+   * - events while held 8 ms at the window centre
+     - 0
+     - 273 / 56 / 1535 (not met)
+   * - first event of that hold
+     -
+     - 776 / 2857 / 104 us
+   * - code after 10 LSB up at 0.2 LSB/ms and back at 20 mV/us
+     - 0
+     - -9 / 3 / -10 (not met)
+   * - codes spanned from a reset at -740 mV to +740 mV
+     - 132 to 148
+     - 135 / 135 / 134
+   * - code after that sweep and back
+     - 0
+     - 1 / 1 / 1 (not met)
+   * - charge error per event and node, 1 sigma (estimate)
+     -
+     - 27.1 / 24.2 / 32.2 uV
+   * - node time constant C_X / G, shortest of the two nodes
+     -
+     - 31.6 / 67.5 / 6.5 ms
+   * - slowest input that reaches a window edge, W / (2 g tau)
+     -
+     - 0.25 / 0.12 / 1.25 mV/ms
+
+The fast corner's SNDR falls off a cliff, as the plan's event model
+foresaw. Between the sparse events near the sine's peaks the 20.7 pA into
+each node raises the node sum, the window closes, and INC and DEC chatter in
+pairs that the polynomial reconstruction turns into spikes. The 112.5 Hz
+sine shows the same at tt. Holding the node sum is the work of the
+common-mode servo, which is not built yet. A slower input than the last
+row's is drawn back towards the window centre by the node conductance and
+never fires.
+
+The code walks by about one code on every full-scale cycle, up and down at
+20 mV/us, at every corner. The halves' share ratios differ by 0.26 % on the
+drawn array (0.091840 and 0.092083 at tt), so the node sum settles about
+0.26 mV higher in up events than in down events, and the down steps come out
+0.26 % larger. The recorded full-scale sweep on the transistors ends one code
+high for the same reason (section 4). The 1.1 kHz records walk by about 0.5
+codes per cycle as well, which the window's DC bins mostly take up.
+
+8.3 What the model leaves out
+-----------------------------
+
+The transistors show the effects below, which the model does not carry.
+
+* The sensor pins' kick at each event and the non-firing node's overshoot
+  past its threshold while RST is held. The model's input is the sensor
+  source, and each node goes straight to its shared level.
+* The comparator's kickback onto node X, other than what the array bench's
+  offset delta holds.
+* A trip delay that follows the node's slope during the delay. The model
+  takes the slope at the crossing, and drops a trip whose node has fallen
+  back below the threshold by its trip time.
+* The node current's split between node and plate while S1 is open. The node
+  takes all of it.
+* Supply ripple, the bias settling after start-up and the decoder's delays
+  against the comparator's own output edge.
+* Mismatch, except the threshold split of the C1 case. The measured
+  differences between the halves' g, k and delta are carried.
+* Noise other than the charge sampled at each event, whose size is a .noise
+  estimate, since ngspice's devices are silent in a transient.
+
+9. Limitations
 ==============
 
 The items below are known and listed as open in the sign-off.
 
 * About 21 pA flows into each node X at fast, mostly the gate current of the
   input device, against a budget of 10 pA, so a held input at fast fires
-  after about 0.2 ms and then keeps firing in INC and DEC pairs.
+  after about 0.1 to 0.2 ms and then keeps firing in INC and DEC pairs. The
+  model's 1.1 kHz full-scale SNDR at fast is 20.9 dB against 44 dB for the
+  same reason, and at tt a 112.5 Hz sine and a held input chatter as well.
+  Nothing but the events restores the node sum, until a common-mode servo
+  holds it.
+* The node conductance draws X_P - X_N back to the window centre with a
+  time constant of 6.5 ms at fast and 32 ms at tt, so inputs slower than
+  about 1.25 mV/ms at fast and 0.25 mV/ms at tt give no event.
 * Up and down steps scale with the threshold of the comparator that fired, so
-  a threshold difference makes the code walk on repeated full-scale cycles.
-  Without mismatch, the recorded full-scale sweep at tt still ends one code
-  high, because the sum of the nodes settles 0.4 mV higher on rising sweeps
-  than on falling ones on the drawn array.
+  a threshold difference makes the code walk on repeated full-scale cycles,
+  by about 16 codes a cycle for 6 mV in the model. Without mismatch, the
+  recorded full-scale sweep at tt still ends one code high, and the model
+  ends one code high at every corner, because the halves' share ratios
+  differ by 0.26 % and the node sum settles higher in up events than in down
+  events.
 * The step grows with the input slope through the loop delay, so a slow rise
-  and a fast fall of many levels can end off by a code.
+  and a fast fall of many levels end off by a few codes, about four a
+  full-scale sawtooth cycle of 1 mV/us up and 20 mV/us down in the model.
 * The comparator's trip on a 9 mV/us ramp is 109 ns at tt and 146 ns at slow,
   over the budget of 80 ns and 120 ns.
 * The untrimmed yield of the 24-level triangle over mismatch is 9 of 30

@@ -29,7 +29,8 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Triangle height from the step measured on a 20 mV/us ramp in the same
        run. S1 opens straight from Change.
      - triangle bench (mean_step_mv, counts) at every corner. The model's
-       slope term is pending.
+       slope term is covered by model.event_time_error_ns and
+       model_c3_code_walk.
    * - R2
      - A repeat decision read a saturated comparator after a catch-up, so
        false events followed.
@@ -52,7 +53,9 @@ as pending is not built yet and stands in the pending list of the sign-off.
        point.
      - Serious
      - 9-bit two's-complement code and an interval overflow record.
-     - Pending with the counter and timer logic.
+     - model_reset_span and model_reset_return (a start from reset at
+       -740 mV and a full sweep up and back). The logic bench is pending with
+       the counter and timer logic.
    * - R5
      - Static power exceeded 15 uW once a free-running 10 MHz logic was
        counted.
@@ -102,7 +105,9 @@ as pending is not built yet and stands in the pending list of the sign-off.
        by about 1 LSB over 50 000 events.
      - Moderate
      - Seeded per-event charge error in the model, stated as an estimate.
-     - Pending with the model.
+     - model_sndr_seeds (model.sndr_seeds_min_db, the worst of ten noise
+       seeds at fast, printed beside model.sndr_quiet_db). It will miss until
+       cmservo holds the node sum, as the SNDR at fast does (G1).
    * - R11
      - The full-scale sweep and its print step were left out of the CI time.
      - Moderate
@@ -123,24 +128,28 @@ as pending is not built yet and stands in the pending list of the sign-off.
        failures, section 4.7). Open: the remedy is the start-up offset trim
        or chopping the comparators between halves, both an architecture
        change.
-     - full-scale record (code return row, pending), and pending (model run
-       with a 3-sigma threshold difference).
+     - model_c1_code_walk (ten full-scale cycles with a 6 mV threshold
+       difference, three times the 2 mV sigma of the threshold row), and
+       seacross:spec:fullscale_code_return and the mismatch rows, both
+       pending.
    * - C2
      - At fast, leakage of 5 to 30 pA brings a held node to its threshold in
        0.15 to 0.9 ms, inside the 6.5 ms timer range.
      - Serious
      - Holds. The node-current bench gives 20.9 pA into each node at fast
        on the extracted core (CI run of 6f16f71), down from 55 pA in the
-       first converter (F1). Open: a refresh that restores X_P + X_N without
-       moving X_P - X_N is an architecture change.
-     - hold record, and pending (model hold longer than the timer range).
+       first converter (F1). Open until block cmservo holds X_P + X_N
+       without moving X_P - X_N (G12).
+     - hold record at fast, model_hold_events (8 ms at the window centre,
+       longer than the timer range) at every corner, and cmservo (pending).
    * - C3
      - A slow rise and a fast fall use different overshoots v, so the steps
        differ by about 1.5 % and a repeated sawtooth walks the code.
      - Serious
      - Holds for the plan. Open: a fixed-charge injection or an
        interval-based correction is an architecture change.
-     - Pending (model sawtooth with unequal slopes).
+     - model_c3_code_walk (a repeated full-scale sawtooth, 1 mV/us up and
+       20 mV/us down).
    * - C4
      - A clock-gate enable taken from an unsynchronised strobe can go
        metastable and clock the synchronisers with a runt.
@@ -215,14 +224,18 @@ state of the design that answers it.
      - Serious
      - The plan limits the event spacing that keeps the window, and the node
        current is cut where the kit allows (F1).
-     - Pending (model SNDR at fast with the measured currents).
+     - model.sndr_db at every corner with the measured node currents, and
+       model_sndr_margin. Both will miss at fast until cmservo holds the node
+       sum (G1).
    * - F7
      - After its first spurious event a held input keeps firing at a rate set
        by the leakage.
      - Serious
      - The hold record prints the first event and the rate after it. The
-       complete remedy, a common-mode servo, lies beyond the specification.
-     - hold record at fast, and pending (model hold at every corner).
+       complete remedy, a common-mode servo first placed beyond the
+       specification, is now block cmservo (G12).
+     - hold record at fast, model_hold_events at every corner (time to the
+       first event and the rate after it), and cmservo (pending).
    * - F8
      - At about 16 s per simulated microsecond with 261 devices the
        full-scale sweep alone took about 44 minutes, over CI's 30.
@@ -246,12 +259,245 @@ state of the design that answers it.
      - Moderate
      - The hold time and the event rate after it are recorded beside the
        row.
-     - hold record at fast, and pending (model hold at every corner).
+     - hold record at fast, and model_hold_events at every corner.
    * - F11
      - An event model of the loop gives 56 dB at 12 pA per node and a
        collapsed SNDR from about 16 pA, because the window closes near the
        peaks of a full-scale sine.
      - Serious
-     - Node current cut as in F1 (still 28.2 pA at fast), and the window
-       centred above 1.5 steps at tt.
-     - Pending (model SNDR at fast with the measured currents).
+     - Node current cut as in F1 (20.7 pA at fast on the extracted core,
+       clean-clone CI run of d8076bc), and the window centred above 1.5
+       steps at tt.
+     - model.sndr_db at every corner and model_sndr_margin, which will miss
+       at fast until cmservo holds the node sum (G1), and tail_fast
+       (pending).
+
+3. Review of the drawn core
+===========================
+
+The drawn core was reviewed as netlists, layouts, benches and waveforms, its
+clean-clone CI run was repeated, and an event model of the loop was run at
+the measured node currents and windows. The revised leakage plan and then the
+common-mode servo were each worked once more by hand, which gave G8 to G11
+and G13 to G17. The model bench is a command bench run at tt, slow and fast
+in CI on the extracted core, and its rows cover every corner unless a corner
+is named. Figures are the review's own unless a run is named. The table
+gives each finding with its covering run, or the pending item that will
+cover it (cmservo for the common-mode servo and its rows, tail_fast for the
+comparator tail at fast, sum_step_bench for the node sum read per event).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At the drawn core's 20.7 pA a node at fast, the event model gives a
+       full-scale 1.1 kHz sine 8.6 dB with a 1.45-step window, 1.8 dB at 1.7
+       steps, 51 dB at 1.75 and 1.8 steps, and 0.3 dB at 1.8 steps with
+       25 pA. At 11.5 to 13 pA it gives 48 to 56 dB. The SNDR falls off a
+       cliff, so centring the window buys no margin.
+     - Serious
+     - Comparator tail held near its tt current at fast (G8), and the node
+       sum held by a common-mode servo (G12).
+     - model.sndr_db at every corner, and model_sndr_margin
+       (model.sndr_leak150_db, node current raised by half). Both will miss
+       at fast until cmservo holds the node sum. tail_fast and cmservo are
+       pending.
+   * - G2
+     - The node current grows as the node falls. With the nodes held 3 and
+       6 mV below V_REF the extracted core takes 20.74 and 21.20 pA at
+       fast, 4.456 and 4.544 pA at tt and 1.387 and 1.404 pA at slow, which
+       is 0.154 nS, 29 pS and about 6 pS, or about 7, 37 and 190 ms on
+       1.1 pF. X_P - X_N relaxes with it, so an input slower than about
+       1.2 mV/ms at fast (0.23 mV/ms at tt) settles inside the window and
+       never fires.
+     - Serious
+     - The model carries the measured conductance, and the datasheet gives
+       the node time constant and the slowest tracked input at each corner. A common-mode servo
+       cannot remove it, because it acts on X_P - X_N too. A thick-oxide
+       input pair is the remedy beyond the specification's devices.
+     - model_slow_excursion (model.slow_code_return) and model_slow_sine
+       (model.sndr_slow_db) at every corner. The slow excursion will miss
+       until cmservo holds the node sum. With the sum held, the event model
+       returns the code at 0.5 LSB/ms at fast and 0.2 LSB/ms at tt, and the
+       conductance then sets the slowest tracked input.
+   * - G3
+     - The replica of F11 copied the input device's gate current through a
+       long NMOS diode and sank 1.9 nA, because an sg13_lv_nmos at zero gate
+       voltage conducts 0.5 to 2.2 nA at fast.
+     - Serious
+     - No mirror on the node. Sinks are held beyond threshold in the off
+       direction, first in a replica scheme (G9 to G11) and now in the
+       common-mode servo (G12).
+     - seacross:spec:node_current_p and seacross:spec:node_current_n
+       (pending at fast), and cmservo (pending).
+   * - G4
+     - The full-scale sweep at tt returns one code high. The node sum settles
+       about 0.39 mV higher on rising sweeps than on falling ones, the mean
+       steps part by 0.37 %, and 134 down steps lose about 6 mV. A triangle
+       hides it, because the offset takes about ten events to build. The
+       recorded runs agree (make fullscale at b44393c, code return 1, and
+       0.37 % after the halves were balanced in bfefb24, Design failures,
+       section 4.7).
+     - Serious (locked row)
+     - A short bench on the extracted core reads the change of the node sum
+       per up and per down event through the decoder, and the array is then
+       mended to make them equal. Two recorded attempts that balanced the
+       halves' gain and share ratio did not close it.
+     - sum_step_bench (pending), then seacross:spec:fullscale_code_return
+       (pending, recorded run make fullscale). The model's
+       model_reset_return gives the same return of one at every corner from
+       the halves' share ratios, which the array bench's two shares put
+       0.26 % apart (pending).
+   * - G5
+     - Untrimmed, the code walks on most parts. The mismatch triangle (make
+       mismatch at fabe8c5) parts the up and down steps by up to 7.6 %
+       (case C1) and gives windows of 1.0 to 2.06 steps, so 9 of 30 samples
+       keep exact counts.
+     - Serious (product)
+     - The start-up offset calibration, which the specification leaves to
+       later work, is planned first beyond it.
+     - mismatch_dec_events, mismatch_code_return and mismatch_window_steps
+       (pending, recorded run make mismatch), and model_c1_code_walk.
+   * - G6
+     - A triangle corner takes 12.2 minutes against a budget of 10, and the
+       model's own transistor triangle adds about 12 minutes a corner.
+     - Moderate
+     - CI is held within 45 minutes on 8 cores, aiming at 30, and the README
+       keeps the time of every bench.
+     - triangle_run_time (pending), CI duration and the README's bench
+       table.
+   * - G7
+     - A node current that depends on the node's voltage pulls X_P - X_N
+       towards the window centre between events, so slow inputs stop firing.
+       No row saw it, because the triangle runs at 20 mV/us and the SNDR row
+       at 1.1 kHz.
+     - Serious
+     - A model case of 10 LSB up at 0.2 LSB/ms and back at 20 mV/us at every
+       corner, whose code must return, with the measured conductance in the
+       model.
+     - model_slow_excursion at every corner, which will miss until cmservo
+       holds the node sum, and model_slow_sine.
+   * - G8
+     - The drawn core runs each input device at about 2.1 uA at fast against
+       1.1 uA at tt, and the gate current follows the device current. The
+       plan's floor of about 21 pA holds only at 2.1 uA, while at 1.1 uA the
+       node takes about 10 to 13 pA.
+     - Serious
+     - The comparator tail at fast is held within 1.2 times its tt value
+       (delay near 56 ns at fast, inside 80 ns) before the servo is sized.
+     - tail_fast (pending), and seacross:spec:node_current_p and
+       seacross:spec:node_current_n (pending at fast).
+   * - G9
+     - A subthreshold PMOS sink whose source is the node changes its current
+       by e per thermal voltage, about 0.6 nS at 19 pA. Each node is then
+       tied through about 2 GOhm to a fixed level, with a time constant of
+       about 1.8 ms at fast, and inputs slower than about 5 mV/ms give no
+       event.
+     - Serious
+     - The nodes sit on the sinks' drains, with NMOS sinks to a common
+       source node held about 0.15 to 0.2 V above their gate. The rule
+       carries over to cmservo's sinks (G12).
+     - model_slow_excursion, and cmservo (pending).
+   * - G10
+     - In the servo as first written the node sat on the diode side of a
+       copied first stage, which is non-inverting to the output. A rise of
+       the sensed level raised the sinks' gate and turned a source-side PMOS
+       sink further off, so the loop latched with the sinks off or fully on.
+     - Serious
+     - A sink whose current rises with its gate, or an added inversion, and
+       an .ac run of the loop at every corner with a phase-margin row.
+     - cmservo (pending), loop phase margin from an .ac run broken at the
+       sinks' gate at every corner.
+   * - G11
+     - With the replica's set point at V_REF while the nodes rest about 4 mV
+       lower, the replica stage's offset and the sinks' mismatch left about
+       3.7 pA mean and 2.2 pA sigma at fast, not 2 pA. The two node sinks
+       differed by about 0.9 pA sigma, which walks a held input by one code
+       every 11 ms.
+     - Moderate
+     - Set point at the nodes' resting level or budgeted, offset budgeted,
+       large sinks, and a mismatch limit on the difference of the two node
+       currents at fast (0.5 pA). Carried over to cmservo (G12, G14).
+     - cmservo (pending), the sum's error and the offset of X_P - X_N over
+       mismatch, which stands in for the difference of the node currents.
+   * - G12
+     - An event model of slow excursions (10 LSB up at 0.2 LSB/ms, back at
+       20 mV/us, measured node time constants) gave code returns of +2, +5,
+       -3 and -9 at a common inflow of 0.5, 1, 1.4 and 4.5 pA, with 80 to
+       900 chattering events where 10 were due, and no event at all with
+       2 pA of outflow. The events are the sum's only restoring force, so a
+       replica cancellation, whose residue has either sign, cannot fix it.
+     - Serious
+     - Block cmservo holds the node sum at V_H + V_L with equal drain-side
+       sinks on both nodes, and the replica scheme (leakcomp) is dropped.
+       G9 to G11 carry over to cmservo's sinks, loop sign and node
+       difference.
+     - model_slow_excursion at every corner, which will miss until cmservo
+       holds the node sum, cmservo (pending), model_hold_events and the hold
+       record.
+   * - G13
+     - The sinks' gate must move by 0.15 to 0.3 V between slow-cold and
+       fast-hot, so a proportional loop with a gain of about 0.7 (a 100 Hz
+       crossing) leaves the sum 100 to 200 mV off, and a gain that holds
+       1 mV needs microamperes in the amplifier.
+     - Serious
+     - An integrating amplifier with a zero, so the sum's static error is
+       the offset of its sense alone.
+     - cmservo (pending), the sum's error and the sinks' gate span at
+       slow-cold and fast-hot.
+   * - G14
+     - X_P - X_N settles at the sinks' difference current over the node
+       conductance, their relative mismatch times about 135, 154 and 235 mV
+       at fast, tt and slow. A sink threshold mismatch of 1 mV (3.3 %) gives
+       7.7 mV at slow, past the half window, so a held input fires and
+       walks.
+     - Serious
+     - Sink mismatch near 0.2 mV of threshold, by size, by swapping the
+       sinks between the nodes faster than the node's time constant, or by
+       trim.
+     - cmservo (pending), the offset of X_P - X_N over mismatch at every
+       corner.
+   * - G15
+     - Every sense of the sum has a cost. Devices on X_P and X_N need about
+       26 um2 each for 1 mV sigma of the sum and add conductance. A V_M
+       reference without degeneration reads about 3 mV low during each event
+       spike and 40 to 50 mV low in reset. The comparators' tails carry
+       their pairs' mean threshold and about 0.8 mV of the sum per 1 % of
+       tail mismatch. An NMOS gate on X leaks out of the node, which at slow
+       can cancel the only upward force.
+     - Serious
+     - One sense is chosen and its offset budgeted at 1 mV sigma of the sum
+       with its load. Devices on X stay PMOS, and a row holds the net inflow
+       positive at slow-cold over mismatch.
+     - cmservo (pending), the sum's error, the offset of X_P - X_N over
+       mismatch and the net inflow at slow-cold over mismatch.
+   * - G16
+     - While RESET_N is low the nodes are driven and the loop is open, so the
+       sinks' gate follows the sense error to a rail. At release a
+       0.15/10 um sink at the rail takes about 0.3 uA, both nodes fall about
+       0.3 mV/ns and pass V_REF before the start-up events end, and the
+       inflow restores the sum at only about 2.5 mV/ms at slow.
+     - Serious
+     - The sinks' gate is clamped with the sinks off while RESET_N is low and
+       until the bias runs, the sink's largest current is capped at a few
+       times the fast inflow, the integrator has anti-windup, and the loop
+       acquires from above.
+     - cmservo (pending), the clamp while RESET_N is low and the acquisition
+       after RESET_N.
+   * - G17
+     - A loop time constant of 1.6 ms at fast and about 24 ms at slow needs
+       6 to 95 ms of settling, hundreds of hours of converter simulation at
+       18 s per simulated microsecond.
+     - Moderate
+     - A bench of the arrays, comparators and cmservo with no events and no
+       step cap, an .ac run at each corner, the release burst in the
+       start-up bench, and the long settling in the model.
+     - cmservo (pending), its .ac and no-event rows, the acquisition after
+       RESET_N and the servo's long settling in the model, which comes with
+       the block.

@@ -167,7 +167,7 @@ back towards the mid level, with a time constant estimated at about 0.2 s
 at fast from the measured off currents.
 
 2.9 Tail drawn short of current
-------------------------------
+-------------------------------
 
 To cut the extracted comparator from 48 devices to 39, the tail's eleven
 2u/4u units were to be drawn as two 11 um fingers of the same total width.
@@ -534,8 +534,8 @@ crossing test skipped updates of zero length, so the comparator never saw
 the crossing and stayed deaf until the other comparator fired. The test now
 runs on every update and takes the slope from the input's own slope when the
 update has no length. The seeds then gave 52.2 to 53.8 dB at slow and the
-10.5 kHz sine 43 dB (model bench at commit 99d9277 with the fix, tt, slow
-and fast).
+10.5 kHz sine 43 dB (the model of commit 679ab10 on the block and triangle
+runs of each corner).
 
 5.7 Input extrapolated past the end of a ramp
 ---------------------------------------------

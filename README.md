@@ -6,8 +6,11 @@ Each input half is AC-coupled onto a floating node X. When a node reaches the
 fixed reference V_REF, its comparator fires, and a charge-sharing step of plus
 or minus one LSB moves both nodes back, so the comparator inputs never leave
 V_REF. A transistor-level decoder sequences the switches and emits INC and DEC
-strobes (EV_UP, EV_DN). The counter and timer logic that turns the strobes
-into an up/down code and intervals is not built yet.
+strobes (EV_UP, EV_DN). A real-number SystemVerilog model of the core
+(model/) takes its parameters from the block benches at each corner and is
+compared with the transistors on the 24-level triangle. The counter and timer
+logic that turns the strobes into an up/down code and intervals is not built
+yet.
 
 ```
  VINP --10k--+--[csarray, P half]-- XP --[comparator]-- INC --+            +-- EV_UP
@@ -88,7 +91,11 @@ doc/records/ keeps these records.
 The project is judged by the machine's `signoff` command, which the project
 needs and does not contain. It has three configurations. signoff/seacross.toml
 runs every converter and block bench at the corners of the locked limits, with
-the array and the comparators simulated from their extracted layouts.
+the array and the comparators simulated from their extracted layouts. Its
+model bench is a command (benches/model.py) that reruns the block benches and
+the transistor triangle of its corner, writes the model's parameters from
+them, and runs the model on the SNDR records, on the triangle's own input and
+on the plan review's long cases.
 signoff/csarray.toml and signoff/comparator.toml are the drawn blocks' own
 configurations, with DRC, LVS, extraction and one row on each block alone.
 `signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed
@@ -97,8 +104,9 @@ signoff/pending, which CI prints.
 
 Tools used from the machine: `signoff`, ngspice 45 with the kit's OSDI models,
 KLayout (PCells, DRC), Magic and Netgen (extraction and LVS, through
-`signoff`), the IHP SG13G2 kit 0.3.0 under `$PDK_ROOT`, GNU make and Python 3
-with pytest (installed by `.ci/run`).
+`signoff`), Verilator 5 (the model), the IHP SG13G2 kit 0.3.0 under
+`$PDK_ROOT`, GNU make and Python 3 with pytest and NumPy (installed by
+`.ci/run`).
 
 ## Use
 
@@ -124,8 +132,9 @@ records/records.toml and write their output to doc/records/.
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top netlist seacross.sp |
+| model/ | the real-number SystemVerilog model of the core, its testbench, and the SNDR measurement |
 | layout/ | KLayout scripts that draw the array and the comparator from the kit's PCells |
-| benches/ | ngspice testbenches, their shared includes, and events.py, which measures the converter runs |
+| benches/ | ngspice testbenches, their shared includes, events.py, which measures the converter runs, and model.py, the model bench |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | the configuration of the recorded runs outside CI |
 | tests/ | unit tests of the measurement, test cases, planted faults |
