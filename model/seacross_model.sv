@@ -253,19 +253,18 @@ module seacross_model (
 
     // A node that has fallen back below its threshold by the trip time
     // does not fire.
-    always @(trip_token_p) if (trip_token_p == trip_gen_p && pending_p) begin
-        catch_up();
-        pending_p = 1'b0;
-        if (armed_p && xp >= vref + offset_p)
-            start_event(1'b1);
-    end
+    always @(trip_token_p) if (trip_token_p == trip_gen_p && pending_p) trip(1'b1);
+    always @(trip_token_n) if (trip_token_n == trip_gen_n && pending_n) trip(1'b0);
 
-    always @(trip_token_n) if (trip_token_n == trip_gen_n && pending_n) begin
+    task automatic trip(logic positive);
         catch_up();
-        pending_n = 1'b0;
-        if (armed_n && xn >= vref + offset_n)
-            start_event(1'b0);
-    end
+        if (positive)
+            pending_p = 1'b0;
+        else
+            pending_n = 1'b0;
+        if (positive ? armed_p && xp >= vref + offset_p : armed_n && xn >= vref + offset_n)
+            start_event(positive);
+    endtask
 
     // ------------------------------------------------------------------------
     // Decoder
