@@ -396,16 +396,25 @@ def agreement(model, meta, found, time, sensor):
 # Bench
 # ----------------------------------------------------------------------------
 
-def model_figures(model, meta, found, time, sensor):
+def triangle_figures(model, meta, found, time, sensor):
+    """Agreement with the transistor triangle and the specification's sines."""
     figures = dict(derived(model.values))
     figures["event_noise_uv"] = model.values["noise"] * 1e6
     figures["event_time_error_ns"] = agreement(model, meta, found, time, sensor)
     figures["sndr_db"] = model.sndr("sine", 1100.0)
     figures["sndr_10k5_db"] = model.sndr("sine10k5", 10500.0)
-    figures["sndr_slow_db"] = model.sndr("sine112", 112.5)
-    figures["sndr_leak150_db"] = model.sndr("leak150", 1100.0, leak_scale=1.5)
-    figures["sndr_quiet_db"] = model.sndr("quiet", 1100.0, noise=0.0)
-    seeded = [figures["sndr_db"]] + [model.sndr(f"seed{seed}", 1100.0, seed=seed) for seed in range(2, SEEDS + 1)]
+    figures["late_trips"] = model.late_trips
+    return figures
+
+
+def case_figures(model):
+    """The plan review's long cases."""
+    figures = {
+        "sndr_slow_db": model.sndr("sine112", 112.5),
+        "sndr_leak150_db": model.sndr("leak150", 1100.0, leak_scale=1.5),
+        "sndr_quiet_db": model.sndr("quiet", 1100.0, noise=0.0),
+    }
+    seeded = [model.sndr(f"seed{seed}", 1100.0, seed=seed) for seed in range(1, SEEDS + 1)]
     figures["sndr_seeds_min_db"] = min(seeded)
     figures["sndr_seeds_mean_db"] = sum(seeded) / len(seeded)
     points, step = window_centre(model, 0.0, "approach")
@@ -418,7 +427,13 @@ def model_figures(model, meta, found, time, sensor):
     return figures
 
 
-def main():
+# The transistor triangle takes about 12 minutes a corner and the cases about
+# one, so the cases are a bench of their own that a planted fault can rerun
+# without the triangle. Each bench runs its own block benches.
+def main(arguments):
+    if arguments not in (["triangle"], ["cases"]):
+        print("usage: model.py triangle|cases", file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -426,10 +441,11 @@ def main():
 
     blocks = {name: run_deck(name, folder, header, netlist) for name in BLOCKS}
     values = parameters(blocks, vref, vstep)
-    run_deck("triangle", folder, header, netlist)
-    meta, found, time, sensor = transistor_triangle(folder / "triangle")
-
-    figures = model_figures(Model(folder, values), meta, found, time, sensor)
+    if arguments == ["triangle"]:
+        run_deck("triangle", folder, header, netlist)
+        figures = triangle_figures(Model(folder, values), *transistor_triangle(folder / "triangle"))
+    else:
+        figures = case_figures(Model(folder, values))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -437,7 +453,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RunFailed, events.BadRecord, sndr.BadRecord, OSError, KeyError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -398,11 +398,12 @@ delays measured for that direction, and at S1 closing each node becomes
 x + k (a - x) + delta at the node voltage of that moment, so the step
 carries the input's movement since the crossing. A node still past its
 threshold when RST falls fires after the delay measured for that overdrive.
-Each share adds a seeded Gaussian charge error to each node. The model
-bench (benches/model.py) runs the block benches and the transistor triangle
-through the corner's header and the extracted cells, writes the parameters
-and runs the model in Verilator. The table lists where each parameter comes
-from.
+Each share adds a seeded Gaussian charge error to each node. Two command
+benches run the model (benches/model.py). Each runs the block benches through
+the corner's header and the extracted cells, writes the parameters and runs
+the model in Verilator. The model bench also runs the transistor triangle and
+the specification's sines, and modelcases runs the plan review's long cases.
+The table lists where each parameter comes from.
 
 .. list-table::
    :header-rows: 1

@@ -105,9 +105,10 @@ as pending is not built yet and stands in the pending list of the sign-off.
        by about 1 LSB over 50 000 events.
      - Moderate
      - Seeded per-event charge error in the model, stated as an estimate.
-     - model_sndr_seeds (model.sndr_seeds_min_db, the worst of ten noise
-       seeds at fast, printed beside model.sndr_quiet_db). It will miss until
-       cmservo holds the node sum, as the SNDR at fast does (G1).
+     - model_sndr_seeds (modelcases.sndr_seeds_min_db, the worst of ten
+       noise seeds, printed beside modelcases.sndr_quiet_db). It will miss
+       at fast until cmservo holds the node sum, as the SNDR at fast does
+       (G1).
    * - R11
      - The full-scale sweep and its print step were left out of the CI time.
      - Moderate
@@ -279,12 +280,13 @@ The drawn core was reviewed as netlists, layouts, benches and waveforms, its
 clean-clone CI run was repeated, and an event model of the loop was run at
 the measured node currents and windows. The revised leakage plan and then the
 common-mode servo were each worked once more by hand, which gave G8 to G11
-and G13 to G17. The model bench is a command bench run at tt, slow and fast
-in CI on the extracted core, and its rows cover every corner unless a corner
-is named. Figures are the review's own unless a run is named. The table
-gives each finding with its covering run, or the pending item that will
-cover it (cmservo for the common-mode servo and its rows, tail_fast for the
-comparator tail at fast, sum_step_bench for the node sum read per event).
+and G13 to G17. The model benches (model and modelcases) are command benches
+run at tt, slow and fast in CI on the extracted core, and their rows cover
+every corner unless a corner is named. Figures are the review's own unless a
+run is named. The table gives each finding with its covering run, or the
+pending item that will cover it (cmservo for the common-mode servo and its
+rows, tail_fast for the comparator tail at fast, sum_step_bench for the node
+sum read per event).
 
 .. list-table::
    :header-rows: 1
@@ -305,9 +307,9 @@ comparator tail at fast, sum_step_bench for the node sum read per event).
      - Comparator tail held near its tt current at fast (G8), and the node
        sum held by a common-mode servo (G12).
      - model.sndr_db at every corner, and model_sndr_margin
-       (model.sndr_leak150_db, node current raised by half). Both will miss
-       at fast until cmservo holds the node sum. tail_fast and cmservo are
-       pending.
+       (modelcases.sndr_leak150_db, node current raised by half). Both will
+       miss at fast until cmservo holds the node sum. tail_fast and cmservo
+       are pending.
    * - G2
      - The node current grows as the node falls. With the nodes held 3 and
        6 mV below V_REF the extracted core takes 20.74 and 21.20 pA at
@@ -318,11 +320,12 @@ comparator tail at fast, sum_step_bench for the node sum read per event).
        never fires.
      - Serious
      - The model carries the measured conductance, and the datasheet gives
-       the node time constant and the slowest tracked input at each corner. A common-mode servo
-       cannot remove it, because it acts on X_P - X_N too. A thick-oxide
+       the node time constant and the slowest tracked input at each corner.
+       A common-mode servo cannot remove it, because it acts on X_P - X_N
+       too. A thick-oxide
        input pair is the remedy beyond the specification's devices.
-     - model_slow_excursion (model.slow_code_return) and model_slow_sine
-       (model.sndr_slow_db) at every corner. The slow excursion will miss
+     - model_slow_excursion (modelcases.slow_code_return) and model_slow_sine
+       (modelcases.sndr_slow_db) at every corner. The slow excursion will miss
        until cmservo holds the node sum. With the sum held, the event model
        returns the code at 0.5 LSB/ms at fast and 0.2 LSB/ms at tt, and the
        conductance then sets the slowest tracked input.

@@ -429,6 +429,20 @@ decoder on the extracted array and reads the change of the sum per event.
 The row stays open with its best figure, a code return of 1, after two
 recorded attempts.
 
+The array bench now also solves each half's k from two shares, with the
+plates from V_H and from V_L, which takes out the switch charge that biased
+the one-share figures. At tt it gives 0.091840 for the P half and 0.092083
+for the N half, 0.26 % apart, at slow 0.092169 and 0.092392 and at fast
+0.091126 and 0.091402. With the halves' k apart, the node sum settles at a
+different level in up events than in down events, about 0.26 mV higher in
+up events at tt, and the down steps come out larger by the same 0.26 %. The
+model, which carries these figures and no other difference between the
+directions, returns one code high after a full-scale sweep at every corner
+(model_reset_return). The split therefore lies in the drawn array's share
+ratios, and the N half's injection must come down by about 0.26 %, about
+0.25 fF, which the sum-per-event bench is to confirm before the array is
+redrawn.
+
 4.8 Hold record cut short
 -------------------------
 
@@ -491,7 +505,8 @@ The nodes were advanced only when the input changed, so a held input froze
 the nodes and a long quiet stretch was integrated in one step, with the
 crossing time interpolated over it. A comparator trip then fell 272 ns in the
 past. The model now also advances every 50 ns, and a project row counts any
-trip that the model schedules in the past (model.late_trips).
+trip that the model schedules in the past (model.late_trips and
+modelcases.late_trips).
 
 5.3 Phase processes at time zero
 --------------------------------

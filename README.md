@@ -92,10 +92,13 @@ The project is judged by the machine's `signoff` command, which the project
 needs and does not contain. It has three configurations. signoff/seacross.toml
 runs every converter and block bench at the corners of the locked limits, with
 the array and the comparators simulated from their extracted layouts. Its
-model bench is a command (benches/model.py) that reruns the block benches and
-the transistor triangle of its corner, writes the model's parameters from
-them, and runs the model on the SNDR records, on the triangle's own input and
-on the plan review's long cases.
+model and modelcases benches are commands (benches/model.py) that rerun the
+block benches of their corner and write the model's parameters from them. The
+model bench adds the transistor triangle and runs the model on the
+triangle's own input and on the specification's sines, and modelcases runs
+the plan review's long cases. The cases are a bench of their own so that the
+planted array fault, which reruns its row at every corner, need not rerun the
+12-minute transistor triangle.
 signoff/csarray.toml and signoff/comparator.toml are the drawn blocks' own
 configurations, with DRC, LVS, extraction and one row on each block alone.
 `signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed
