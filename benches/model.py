@@ -176,7 +176,6 @@ class Model:
         self.folder = folder / "model"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.values = values
-        self.count = 0
         self.late_trips = 0
         build = subprocess.run(
             ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-ZERODLY",
@@ -189,7 +188,6 @@ class Model:
 
     def run(self, name, stimulus, stop_ns, **changes):
         """Runs one case and returns its event times (s) and directions."""
-        self.count += 1
         values = dict(self.values, **changes)
         params = self.folder / f"{name}.par"
         params.write_text("".join(f"{key} {value:.9e}\n" for key, value in values.items()))
@@ -205,7 +203,7 @@ class Model:
         if result.returncode != 0 or not match:
             raise RunFailed(f"model case {name} failed, see {self.folder / name}.log")
         self.late_trips += int(match.group(1))
-        return read_record(record)
+        return sndr.read_events(record)
 
     def sndr(self, name, frequency, **changes):
         stop = (RECORD_START + RECORD_POINTS / sndr.RATE) * 1e9 + 1e6
@@ -216,17 +214,6 @@ class Model:
                                                  points=RECORD_POINTS)
         (self.folder / f"{name}.sndr").write_text("".join(f"# {line}\n" for line in report))
         return sndr_db
-
-
-def read_record(path):
-    times, directions = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if len(words) != 2 or words[1] not in ("1", "-1"):
-            raise RunFailed(f"{path}:{number}: not an event: {line!r}")
-        times.append(float(words[0]) * 1e-9)
-        directions.append(int(words[1]))
-    return np.array(times), np.array(directions, dtype=int)
 
 
 def pwl(points):

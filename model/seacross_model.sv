@@ -215,7 +215,7 @@ module seacross_model (
     localparam real MIN_SLOPE = 1.0e-3;
 
     task automatic check_crossing(logic positive, real previous, real present, real start, real now);
-        real threshold, moment, slope, trip;
+        real threshold, moment, slope, trip_time;
         threshold = positive ? vref + offset_p : vref + offset_n;
         if (!(positive ? armed_p && !pending_p : armed_n && !pending_n))
             return;
@@ -229,13 +229,13 @@ module seacross_model (
             slope = positive ? (s1 ? gain_p : gain_p / (1.0 - share_p)) * vinp_slope * 1.0e6
                              : (s1 ? gain_n : gain_n / (1.0 - share_n)) * vinn_slope * 1.0e6;
         end
-        trip = moment + ramp_trip(slope > MIN_SLOPE ? slope : MIN_SLOPE);
-        schedule_trip(positive, trip);
+        trip_time = moment + ramp_trip(slope > MIN_SLOPE ? slope : MIN_SLOPE);
+        schedule_trip(positive, trip_time);
     endtask
 
-    task automatic schedule_trip(logic positive, real trip);
+    task automatic schedule_trip(logic positive, real trip_time);
         real wait_ns;
-        wait_ns = trip - $realtime;
+        wait_ns = trip_time - $realtime;
         if (wait_ns < 0.0) begin
             late_trips++;
             wait_ns = 0.0;

@@ -10,9 +10,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
-
-
 def record(pairs):
     times = np.array([time for time, _ in pairs])
     directions = np.array([direction for _, direction in pairs], dtype=int)
@@ -66,18 +63,6 @@ def test_code_between_counts_only_the_span():
     assert model.code_between(times, directions, 1.5e-6, 4.5e-6) == 1
     assert model.code_between(times, directions, 0.0, 10e-6) == 1
     assert model.code_between(times, directions, 2.5e-6, 10e-6) == -1
-
-
-def test_record_reads_and_fails_on_garbage(tmp_path):
-    good = tmp_path / "good.events"
-    good.write_text("100.5 1\n250.0 -1\n")
-    times, directions = model.read_record(good)
-    assert times == pytest.approx([100.5e-9, 250.0e-9])
-    assert list(directions) == [1, -1]
-    with pytest.raises(model.RunFailed):
-        model.read_record(CASES / "model_garbled.events")
-    with pytest.raises(OSError):
-        model.read_record(tmp_path / "missing.events")
 
 
 # ----------------------------------------------------------------------------
