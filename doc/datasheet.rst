@@ -326,7 +326,12 @@ extracted) held the input at its window centre for 300 us. Each node drifted
 by 20.9 uV/us, the first event came 156 us into the hold, close to the
 estimate, and 187 events per ms followed it. After the first event the
 window has collapsed, and the held input keeps firing at a rate set by the
-leakage.
+leakage. The model holds the input 8 ms at the window centre at every corner
+(section 8.2) and gives its first event after 776 / 2857 / 104 us, close to
+the estimate at tt and slow. At fast it comes earlier, because the node sum
+has already risen during the 1 mV/us approach that finds the centre, about
+50 us with only a few events to pull it back, and stands 1.9 mV above
+V_H + V_L when the hold starts.
 
 .. list-table::
    :header-rows: 1
@@ -448,8 +453,8 @@ Nyquist counts as noise and distortion. 1.1 kHz and 10.5 kHz fall on bins
 The table gives the model's figures. Each run starts at the centre of a
 window found from a DEC and two INC on a 1 mV/us approach, except the SNDR
 records, which start from the reset. The cases are the plan review's (doc/
-design_review.rst). Figures come from the model of commit 679ab10 on the
-block and triangle runs of each corner, extracted core.
+design_review.rst). Figures come from the model and modelcases benches of
+the clean-clone CI run of commit 0a437ef, on the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -27,12 +27,13 @@ The table below gives every row of the specification that is measured so far,
 with the run that made it. The charge-sharing array and the comparators are
 drawn (layout/), and every converter and comparator figure comes from their
 extracted netlists, with the bias and the decoder as schematics with
-estimated wire loads. No figure comes from the model, which does not exist
-yet. Rows not met or not built stand in signoff/pending. CI is the
-clean-clone CI run of commit d8076bc, which ended SIGNOFF OPEN with every
-failed item on the pending list, and SIGNOFF PASS for the array and the
-comparator configurations. It also gave the bench times below. Three
-figures in one cell are tt / slow / fast.
+estimated wire loads. Model figures come from the real-number model with
+the parameters of the block benches at the same corner in the same run, on
+the same extracted blocks. Rows not met or not built stand in
+signoff/pending. CI is the clean-clone CI run of commit 0a437ef, which ended
+SIGNOFF OPEN with every failed item on the pending list, and SIGNOFF PASS
+for the array and the comparator configurations. It also gave the bench
+times below. Three figures in one cell are tt / slow / fast.
 
 | row | limit | figure | corners | bench | run |
 |---|---|---|---|---|---|
@@ -63,16 +64,40 @@ figures in one cell are tt / slow / fast.
 | DRC and LVS of the array and the comparator | clean, match | clean, match | | csarray, comparator | CI |
 | 24-level triangle over mismatch, untrimmed (project) | 24 / 24 events, code return 0, window 1 to 2 | 9 of 30 samples, not met | tt, extracted | triangle | make mismatch at fabe8c5 |
 | held input at the window centre (record) | | first event after 156 us, then 187 per ms | fast, extracted | hold | make hold at fabe8c5 |
-| SNDR, model agreement, logic, flow | | not built | | | |
+| SNDR, 1.1 kHz full scale | at least 44 dB (48 stretch) | 53.3 / 53.7 / 20.9 dB, not met at fast | every, model | model | CI |
+| SNDR, 10.5 kHz full scale (stretch) | at least 42 dB | 43.2 / 43.8 / 42.9 dB | every, model | model | CI |
+| model against transistor event times on the triangle | at most 50 ns | 25.8 / 31.8 / 17.2 ns | every, model and extracted | model | CI |
+| SNDR with the node current raised by half (project) | at least 44 dB | 53.4 / 53.5 / 21.9 dB, not met at fast | every, model | modelcases | CI |
+| worst SNDR over ten noise seeds (project) | at least 44 dB | 51.2 / 52.2 / 20.5 dB, not met at fast | every, model | modelcases | CI |
+| SNDR, 112.5 Hz full scale (project) | at least 44 dB | 4.7 / 53.6 / 9.5 dB, not met at tt and fast | every, model | modelcases | CI |
+| code walk over ten 1.1 kHz cycles, thresholds 6 mV apart (project) | 0 | -162 / -161 / -179, not met | every, model | modelcases | CI |
+| code walk over five sawtooth cycles, 1 and 20 mV/us (project) | 0 | 20 / 21 / 25, not met | every, model | modelcases | CI |
+| events of an input held 8 ms at the window centre (project) | 0 | 273 / 56 / 1535, the first after 776 / 2857 / 104 us, not met | every, model | modelcases | CI |
+| code after 10 LSB up at 0.2 LSB/ms and back (project) | 0 | -9 / 3 / -10, not met | every, model | modelcases | CI |
+| codes spanned from a reset at -740 mV to +740 mV (project) | 132 to 148 | 135 / 135 / 134 | every, model | modelcases | CI |
+| code after that sweep and back (project) | 0 | 1 / 1 / 1, not met | every, model | modelcases | CI |
+| comparator trips the model saw late (project) | 0 | 0 at every corner | every, model | model, modelcases | CI |
+| logic, flow | | not built | | | |
 
 The static power covers the converter core alone, because the counter and
 timer logic does not exist yet. The idle run holds the input where RESET_N
-found it and fails on any strobe. Three planted faults were caught in the CI
+found it and fails on any strobe. Four planted faults were caught in the CI
 run: tests/faults/no_gap2.patch (S1 closing without the second non-overlap
 gap) by the decoder gap row, tests/faults/no_stage2_reset.patch (the
 comparator's stage2 clear device with its gate on VDD, in the schematic and
-the layout) by the recovery row, and tests/faults/clear_gate_on_vdd.patch
-(the same slip in the layout alone) by LVS.
+the layout) by the recovery row, tests/faults/clear_gate_on_vdd.patch (the
+same slip in the layout alone) by LVS, and
+tests/faults/wide_injection_unit.patch (the injection unit drawn at the
+specification's 100 fF, forgetting the plate's wiring) by the model's span
+row, 122 codes at tt.
+
+The model's SNDR at fast, its slow inputs and its held input miss because
+about 21 pA flows into each node at fast, and 4.5 pA at tt, and nothing but
+the events restores the node sum, which the common-mode servo of the plan is
+to hold. The model's code walks by one code on every full-scale cycle,
+because the array's halves share with ratios 0.26 % apart, which is also why
+the recorded full-scale sweep on the transistors returns one code high
+(datasheet, section 8).
 
 The full-scale sweep simulates about 160 us of the converter and takes over an
 hour, so it is a recorded run outside CI and its two rows stay on the
@@ -81,9 +106,10 @@ of the nodes settles higher on rising sweeps than on falling ones on the drawn
 array, and two recorded attempts have not yet closed it (Design failures,
 section 4.7). The mismatch record shows the same effect, far larger, from the
 comparators' threshold difference: 9 of 30 samples keep exact counts without
-an offset trim, which the specification leaves to later work. The catch-up run at slow gave 1, 2 and 3 events for steps of
-1.5, 2.5 and 3.5 LSB, as the window allows, and the crossings run each
-block's short bench at the supply, temperature and passive crossings.
+an offset trim, which the specification leaves to later work. The catch-up
+run at slow gave 1, 2 and 3 events for steps of 1.5, 2.5 and 3.5 LSB, as the
+window allows, and the crossings run each block's short bench at the supply,
+temperature and passive crossings.
 doc/records/ keeps these records.
 
 ## Sign-off
@@ -146,30 +172,36 @@ records/records.toml and write their output to doc/records/.
 ## Bench run times
 
 The table gives the wall time of each run in the clean-clone CI run of commit
-d8076bc on 8 cores, with nothing else running on the machine.
+0a437ef on 8 cores, with nothing else running on the machine, read from the
+first and last file that each run wrote in its folder.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| triangle | 3 corners | 12.2 to 12.5 min | 37.1 min |
-| ripple | 3 corners | 8.7 to 9.0 min | 26.3 min |
-| release | 3 corners | 7.4 to 8.7 min | 24.7 min |
-| comparator | 3 corners | 1.0 to 1.1 min | 3.1 min |
-| pair | 30 samples at tt | 5 to 8 s | 2.9 min |
-| decoder | 3 corners and fast at 1.08 V | 0.7 min | 2.9 min |
-| idle | tt | 1.6 min | 1.6 min |
+| model | 3 corners | 12.2 to 13.1 min | 37.9 min |
+| triangle | 3 corners | 9.7 to 10.3 min | 30.0 min |
+| release | 3 corners | 6.1 to 6.7 min | 19.4 min |
+| ripple | 3 corners | 6.3 to 6.5 min | 19.1 min |
+| modelcases | 3 corners | 3.7 to 3.9 min | 11.3 min |
+| comparator | 3 corners | 1.7 min | 5.1 min |
+| pair | 30 samples at tt | 4 to 7 s | 2.7 min |
+| decoder | 3 corners and fast at 1.08 V | 0.5 to 0.6 min | 2.2 min |
+| idle | tt | 1.1 min | 1.1 min |
 | nodecurrent, startup | 3 corners | a few seconds | 0.2 min |
-| planted faults | 3 | | about 1.5 min of wall time |
+| planted faults | 3 in seacross, 1 in comparator | 1.1, 3.5 and 7.1 min of wall time | |
 | csarray and comparator configurations | DRC, LVS, extraction, block bench | | about 1 min of wall time |
 
-The whole CI run took 19.4 minutes of wall time against the 30 minutes
-budgeted, and the bench run times add up to 99 minutes, inside the 150
-minutes that let a 2-core machine finish within CI's 120-minute limit. The
-core simulates about 176 devices, 39 in each extracted comparator, and a
-converter run costs about 18 s per simulated microsecond with every deck
+The whole CI run took 27.5 minutes of wall time against the 30 minutes
+budgeted, and the bench run times add up to 129 minutes, about 150 with the
+planted faults' own runs, at the edge of the 150 minutes that let a 2-core
+machine finish within CI's 120-minute limit. The model bench reruns the
+block benches (about 2.5 minutes) and the transistor triangle (about 10),
+and its Verilator build and model runs take about a minute. The core
+simulates about 176 devices, 39 in each extracted comparator, and a
+converter run costs about 15 s per simulated microsecond with every deck
 capping the step at 0.2 ns (Design failures, section 4.2). The converter
 benches start from the operating point with the supply up and release
 RESET_N after 0.5 us, except the release bench, which ramps the supply from
 0 V. The triangle simulates 40 to 42 us: start-up events, the two
 approaches at 1 mV/us that its window row is measured on, and the 24-level
-triangle at 20 mV/us, which alone takes 27 us. It stays over its 10-minute
-budget, which stands in signoff/pending.
+triangle at 20 mV/us, which alone takes 27 us. It stays just over its
+10-minute budget at slow, which stands in signoff/pending.
