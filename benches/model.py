@@ -125,8 +125,9 @@ def parameters(blocks, vref, vstep):
          "ramp1_trip_ns", "ramp3_trip_ns", "ramp_trip_ns", "ramp27_trip_ns"])
     gain_p, gain_n, share_p, share_n, delta_p, delta_n, cnode_p, cnode_n = needed(
         array, "csarray", ["g_p", "g_n", "k2_p", "k2_n", "delta_p_uv", "delta_n_uv", "cx_p_ff", "cx_n_ff"])
-    phases = ["strobe", "open", "close", "release", "strobe_end"]
-    timing = needed(decoder, "decoder", [f"{side}_{phase}_ns" for side in ("up", "dn") for phase in phases])
+    phases = [f"{side}_{phase}" for side in ("up", "dn")
+              for phase in ("strobe", "open", "close", "release", "strobe_end")]
+    timing = needed(decoder, "decoder", [f"{phase}_ns" for phase in phases])
     leak3_p, leak3_n, leak6_p, leak6_n = needed(node, "nodecurrent", ["xp_pa", "xn_pa", "xp6_pa", "xn6_pa"])
     plate, loop = needed(noise, "noise", ["plate_noise_uv", "loop_noise_uv"])
 
@@ -146,8 +147,7 @@ def parameters(blocks, vref, vstep):
         "ramp1_delay": ramp1, "ramp3_delay": ramp3, "ramp9_delay": ramp9, "ramp27_delay": ramp27,
         "step3_delay": step3, "step10_delay": step10, "step30_delay": step30,
     }
-    for (side, phase), value in zip([(side, phase) for side in ("up", "dn") for phase in phases], timing):
-        values[f"{side}_{phase}"] = value
+    values.update(zip(phases, timing))
     return values
 
 

@@ -176,18 +176,22 @@ module seacross_model (
         return leak_scale * (leak3 + (leak6 - leak3) * ((vref - 0.003) - node) / 0.003);
     endfunction
 
-    // Move both nodes to time now with the input linear from the last state.
     // While S1 is open a node sees only C_in and its own load, so its gain is
     // g / (1 - k).
+    function automatic real node_gain(logic positive);
+        if (positive)
+            return s1 ? gain_p : gain_p / (1.0 - share_p);
+        return s1 ? gain_n : gain_n / (1.0 - share_n);
+    endfunction
+
+    // Move both nodes to time now with the input linear from the last state
     task automatic advance(real now, real inp_now, real inn_now);
-        real span, gp, gn, xp_old, xn_old;
+        real span, xp_old, xn_old;
         span = now - time_state;
-        gp = s1 ? gain_p : gain_p / (1.0 - share_p);
-        gn = s1 ? gain_n : gain_n / (1.0 - share_n);
         xp_old = xp;
         xn_old = xn;
-        xp += gp * (inp_now - inp_state) + leak(xp, leak3_p, leak6_p) * 1.0e-6 * span / cnode_p;
-        xn += gn * (inn_now - inn_state) + leak(xn, leak3_n, leak6_n) * 1.0e-6 * span / cnode_n;
+        xp += node_gain(1'b1) * (inp_now - inp_state) + leak(xp, leak3_p, leak6_p) * 1.0e-6 * span / cnode_p;
+        xn += node_gain(1'b0) * (inn_now - inn_state) + leak(xn, leak3_n, leak6_n) * 1.0e-6 * span / cnode_n;
         check_crossing(1'b1, xp_old, xp, time_state, now);
         check_crossing(1'b0, xn_old, xn, time_state, now);
         time_state = now;
@@ -226,8 +230,7 @@ module seacross_model (
             slope = (present - previous) / (now - start) * 1.0e6;
         end else begin
             moment = now;
-            slope = positive ? (s1 ? gain_p : gain_p / (1.0 - share_p)) * vinp_slope * 1.0e6
-                             : (s1 ? gain_n : gain_n / (1.0 - share_n)) * vinn_slope * 1.0e6;
+            slope = node_gain(positive) * (positive ? vinp_slope : vinn_slope) * 1.0e6;
         end
         trip_time = moment + ramp_trip(slope > MIN_SLOPE ? slope : MIN_SLOPE);
         schedule_trip(positive, trip_time);
