@@ -454,7 +454,7 @@ The table gives the model's figures. Each run starts at the centre of a
 window found from a DEC and two INC on a 1 mV/us approach, except the SNDR
 records, which start from the reset. The cases are the plan review's (doc/
 design_review.rst). Figures come from the model and modelcases benches of
-the clean-clone CI run of commit 0a437ef, on the extracted core.
+the clean-clone CI run of commit 7f85886, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -562,22 +562,23 @@ The items below are known and listed as open in the sign-off.
   input device, against a budget of 10 pA, so a held input at fast fires
   after about 0.1 to 0.2 ms and then keeps firing in INC and DEC pairs. The
   model's 1.1 kHz full-scale SNDR at fast is 20.9 dB against 44 dB for the
-  same reason, and at tt a 112.5 Hz sine and a held input chatter as well.
-  Nothing but the events restores the node sum, until a common-mode servo
-  holds it.
+  same reason (section 8.2), and at tt a 112.5 Hz sine and a held input
+  chatter as well. Nothing but the events restores the node sum, until a
+  common-mode servo holds it.
 * The node conductance draws X_P - X_N back to the window centre with a
   time constant of 6.5 ms at fast and 32 ms at tt, so inputs slower than
-  about 1.25 mV/ms at fast and 0.25 mV/ms at tt give no event.
+  about 1.25 mV/ms at fast and 0.25 mV/ms at tt give no event (section 8.2).
 * Up and down steps scale with the threshold of the comparator that fired, so
   a threshold difference makes the code walk on repeated full-scale cycles,
-  by about 16 codes a cycle for 6 mV in the model. Without mismatch, the
-  recorded full-scale sweep at tt still ends one code high, and the model
-  ends one code high at every corner, because the halves' share ratios
-  differ by 0.26 % and the node sum settles higher in up events than in down
-  events.
+  by about 16 codes a cycle for 6 mV in the model (section 8.2). Without
+  mismatch, the recorded full-scale sweep at tt still ends one code high,
+  and the model ends one code high at every corner, because the halves'
+  share ratios differ by 0.26 % and the node sum settles higher in up
+  events than in down events.
 * The step grows with the input slope through the loop delay, so a slow rise
   and a fast fall of many levels end off by a few codes, about four a
-  full-scale sawtooth cycle of 1 mV/us up and 20 mV/us down in the model.
+  full-scale sawtooth cycle of 1 mV/us up and 20 mV/us down in the model
+  (section 8.2).
 * The comparator's trip on a 9 mV/us ramp is 109 ns at tt and 146 ns at slow,
   over the budget of 80 ns and 120 ns.
 * The untrimmed yield of the 24-level triangle over mismatch is 9 of 30

@@ -55,7 +55,7 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - 9-bit two's-complement code and an interval overflow record.
      - model_reset_span and model_reset_return (a start from reset at
        -740 mV and a full sweep up and back). In the clean-clone CI run of
-       0a437ef the span of 135 / 135 / 134 codes fits a 9-bit code, and the
+       7f85886 the span of 135 / 135 / 134 codes fits a 9-bit code, and the
        return misses by one at every corner (pending, see G4). The logic
        bench is pending with the counter and timer logic.
    * - R5

@@ -30,7 +30,7 @@ extracted netlists, with the bias and the decoder as schematics with
 estimated wire loads. Model figures come from the real-number model with
 the parameters of the block benches at the same corner in the same run, on
 the same extracted blocks. Rows not met or not built stand in
-signoff/pending. CI is the clean-clone CI run of commit 0a437ef, which ended
+signoff/pending. CI is the clean-clone CI run of commit 7f85886, which ended
 SIGNOFF OPEN with every failed item on the pending list, and SIGNOFF PASS
 for the array and the comparator configurations. It also gave the bench
 times below. Three figures in one cell are tt / slow / fast.
@@ -172,26 +172,26 @@ records/records.toml and write their output to doc/records/.
 ## Bench run times
 
 The table gives the wall time of each run in the clean-clone CI run of commit
-0a437ef on 8 cores, with nothing else running on the machine, read from the
+7f85886 on 8 cores, with nothing else running on the machine, read from the
 first and last file that each run wrote in its folder.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| model | 3 corners | 12.2 to 13.1 min | 37.9 min |
-| triangle | 3 corners | 9.7 to 10.3 min | 30.0 min |
-| release | 3 corners | 6.1 to 6.7 min | 19.4 min |
-| ripple | 3 corners | 6.3 to 6.5 min | 19.1 min |
-| modelcases | 3 corners | 3.7 to 3.9 min | 11.3 min |
-| comparator | 3 corners | 1.7 min | 5.1 min |
-| pair | 30 samples at tt | 4 to 7 s | 2.7 min |
-| decoder | 3 corners and fast at 1.08 V | 0.5 to 0.6 min | 2.2 min |
-| idle | tt | 1.1 min | 1.1 min |
+| model | 3 corners | 13.0 to 13.4 min | 39.7 min |
+| triangle | 3 corners | 9.3 to 9.9 min | 28.9 min |
+| release | 3 corners | 6.9 to 7.2 min | 21.0 min |
+| ripple | 3 corners | 6.3 to 6.7 min | 19.2 min |
+| modelcases | 3 corners | 3.2 to 4.2 min | 11.5 min |
+| comparator | 3 corners | 1.7 to 1.8 min | 5.1 min |
+| decoder | 3 corners and fast at 1.08 V | 0.6 to 0.7 min | 2.7 min |
+| pair | 30 samples at tt | 4 to 7 s | 2.5 min |
+| idle | tt | 1.5 min | 1.5 min |
 | nodecurrent, startup | 3 corners | a few seconds | 0.2 min |
-| planted faults | 3 in seacross, 1 in comparator | 1.1, 3.5 and 7.1 min of wall time | |
+| planted faults | 3 in seacross, 1 in comparator | 1.2, 3.5 and 7.4 min of wall time | |
 | csarray and comparator configurations | DRC, LVS, extraction, block bench | | about 1 min of wall time |
 
-The whole CI run took 27.5 minutes of wall time against the 30 minutes
-budgeted, and the bench run times add up to 129 minutes, about 150 with the
+The whole CI run took 28.7 minutes of wall time against the 30 minutes
+budgeted, and the bench run times add up to 132 minutes, about 150 with the
 planted faults' own runs, at the edge of the 150 minutes that let a 2-core
 machine finish within CI's 120-minute limit. The model bench reruns the
 block benches (about 2.5 minutes) and the transistor triangle (about 10),
@@ -203,5 +203,5 @@ benches start from the operating point with the supply up and release
 RESET_N after 0.5 us, except the release bench, which ramps the supply from
 0 V. The triangle simulates 40 to 42 us: start-up events, the two
 approaches at 1 mV/us that its window row is measured on, and the 24-level
-triangle at 20 mV/us, which alone takes 27 us. It stays just over its
-10-minute budget at slow, which stands in signoff/pending.
+triangle at 20 mV/us, which alone takes 27 us. It sits at the edge of its
+10-minute budget, which stands in signoff/pending.
