@@ -7,10 +7,11 @@ CORNER   ?= tt
 PYTHON   ?= python3
 KLAYOUT  ?= klayout
 LAYOUTS  := build/gds/csarray.gds build/gds/comparator.gds
+NETLIST  := build/logic/seacross_logic.v
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check unit signoff pending layout triangle sim fullscale catchup hold crossings mismatch clean
+.PHONY: all check unit signoff pending layout logic triangle sim fullscale catchup hold crossings mismatch clean
 
 all: check
 
@@ -18,7 +19,7 @@ all: check
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-check: unit layout signoff pending
+check: unit layout logic signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -53,6 +54,19 @@ doc/plots/csarray_layout.png: doc/plots/csarray_layout.py build/gds/csarray.gds
 
 doc/plots/comparator_layout.png: doc/plots/comparator_layout_plot.py build/gds/comparator.gds
 	COMPARATOR_GDS=build/gds/comparator.gds COMPARATOR_PNG=$@ $(KLAYOUT) -zz -r $<
+
+# ----------------------------------------------------------------------------
+# Counter and timer, routed by the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+# The routed netlist, clock tree included, is what the idle and reset
+# benches simulate.
+
+logic: $(NETLIST)
+
+$(NETLIST): $(wildcard rtl/*.sv) $(wildcard flow/*) benches/flow.py
+	mkdir -p $(@D)
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/logic/flow $(PYTHON) benches/flow.py | tee build/logic/flow.txt
+	cp build/logic/flow/results/ihp-sg13g2/seacross_logic/base/6_final.v $@
 
 # ----------------------------------------------------------------------------
 # Single benches while designing

@@ -92,6 +92,12 @@ def run_deck(name, folder, header, netlist):
     return printed_figures(work / f"{name}.log")
 
 
+def print_figures(figures):
+    """Prints figures as the "name = value" lines that the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def printed_figures(log):
     figures = {}
     for line in log.read_text().splitlines():
@@ -433,8 +439,7 @@ def main(arguments):
         figures = triangle_figures(Model(folder, values), *transistor_triangle(folder / "triangle"))
     else:
         figures = case_figures(Model(folder, values))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

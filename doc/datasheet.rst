@@ -12,7 +12,9 @@ on the half that fired and to V_H on the other, so both nodes step back by
 about half an LSB and stay within a few millivolts of V_REF. Two
 continuous-time comparators watch the nodes against V_REF, a self-timed
 decoder sequences the switches, and the strobes EV_UP and EV_DN mark each
-event. The charge-sharing array and the comparators are drawn, and every
+event. The counter and timer logic, on the kit's standard cells, turns the
+strobes into an up/down code and the interval between records (section
+7.5). The charge-sharing array and the comparators are drawn, and every
 converter and comparator figure below comes from their extracted netlists
 (capacitance only), with the bias and the decoder as schematics with
 estimated wire loads. The model figures of section 8 come from the
@@ -23,7 +25,8 @@ and the recorded runs name their own commit (doc/records/).
 2. Ports
 ========
 
-The top netlist seacross has the ports listed below.
+The top netlist seacross of the core has the ports listed below; those of
+the counter and timer are in section 7.5.
 
 .. list-table::
    :header-rows: 1
@@ -173,11 +176,36 @@ the array and the comparators from their layouts, the rest schematic.
      - 0 / 0 / 0
      - extracted
      - ripple, CI
-   * - static power, core alone
+   * - static power of the whole IP, logic clocked at 10 MHz, no events
      - 15 uW
-     - 7.11 uW (tt)
-     - extracted
+     - 12.04 uW (tt)
+     - core extracted, logic routed
      - idle, CI
+   * - static power, core alone and logic alone
+     -
+     - 7.11 and 4.93 uW (tt)
+     - core extracted, logic routed
+     - idle, CI
+   * - failed checks of the counter and timer's testbench
+     - 0
+     - 0 in 5890 records
+     - RTL
+     - logic, CI
+   * - unknown outputs after reset
+     - 0
+     - 0 on the RTL and on the routed netlist
+     - RTL and routed netlist
+     - logic, CI
+   * - setup and hold slack of the logic, 5 % derate
+     - at least 0
+     - setup 18.870 / 19.552 ns, hold 0.207 / 0.088 ns (slow / fast)
+     - routed
+     - flow, CI
+   * - violations after detailed routing
+     - 0
+     - 0
+     - routed
+     - flow, CI
    * - bias current 20 us after a 1 us or 1 ms ramp
      - 100 nA
      - 203.6 / 133.7 / 393.5 nA
@@ -385,6 +413,109 @@ code return and the window, which is the untrimmed yield.
      - -6.7 % to +7.6 %
    * - untrimmed yield (24 and 24 events, code return 0, window 1 to 2 steps)
      - 9 of 30
+
+7.5 Counter and timer
+---------------------
+
+The counter and timer seacross_logic (rtl/) turns the strobes into an
+up/down code and the interval between records. Each strobe clocks its own
+3-bit Gray counter, so two events of one direction inside one clock period
+are both counted. The counts cross into the 10 MHz domain through two-flop
+synchronisers, and each clock adds the up count's change and subtracts the
+down count's change, so both directions are applied in the same clock. The
+code saturates at 255 and -256. The logic ignores events for 5 us after
+rst_n rises (50 clock periods), which covers the converter's start-up DEC
+events. It has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - timer clock, 10 MHz
+   * - rst_n
+     - input
+     - reset, active low, asserted at once and released on the clock
+   * - ev_up, ev_dn
+     - input
+     - EV_UP and EV_DN of the core
+   * - code[8:0]
+     - output
+     - code after the last record, two's complement
+   * - interval[15:0]
+     - output
+     - clock periods from the previous record to this one, 1 to 65 535
+   * - valid
+     - output
+     - high for one clock period with each record
+   * - inc, dec
+     - output
+     - the record holds at least one up (down) event, high with valid
+
+A record is made on the clock in which a count's change reaches the event
+domain, 4 to 6 clock periods after the strobe with the event gate closed and
+2 to 4 with it already open. A record may hold events of
+both directions, and then inc and dec are both high and the code moves by
+their difference. When 65 535 periods pass with no event, an overflow record
+with neither inc nor dec is made, so the intervals always add up to the time
+since the end of the hold.
+
+Only a 4-bit prescaler and two synchronisers (reset and wake-up) run on every
+clock. The upper twelve timer bits are clocked through a kit clock gate
+(sg13g2_lgcp_1) on the prescaler's carry, and the synchronisers of the
+counts, the code and the output registers through a second gate that is open
+only while a count is pending, while valid is high, at an overflow and
+during the hold. A count is pending while it differs from the count last
+taken, and that asynchronous compare reaches the gate only through a
+two-flop wake-up synchroniser clocked on every clock, so no strobe or Gray
+bit drives the gate's enable directly.
+
+The logic is checked by a Verilator testbench whose strobes come from the
+real-number model of section 8, run with one fixed set of parameters taken
+from the model bench's triangle at tt, so the testbench needs no analog run.
+It drives a 1.1 kHz sine, 141 up events then 141 down events in both
+orders, saturation at both ends, 4000 bursts of strobes 40 ns apart at a
+seeded random phase and an interval overflow, and checks every record's
+code, interval, inc and dec against its own count. The synchronisers'
+aperture is modelled in simulation only: a bit that changed less than 2 ns
+before a clock edge is taken at random as old or new. An Icarus test starts
+from unknown inputs and flops and checks that no output is unknown from the
+end of reset, on the RTL and on the routed netlist with the kit's cell
+models.
+
+The stock OpenROAD flow places and routes the logic on sg13g2_stdcell at
+35 % utilisation and times it at the slow and fast corners with a 5 % early
+and late derate. The 10 MHz clock and the two strobes, as 40 ns clocks, are
+timed on their own, and the Gray counts reach the 10 MHz domain within a
+20 ns maximum delay. The clock tree is built of sg13g2_buf_1, and the eight
+flops and two clock gates on the free-running clock hang from three of them
+with no delay buffers, so that little toggles when the logic is idle; hold
+repair added six delay cells on data paths for the skew that this leaves. The flow's report, from the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells, of which flops
+     - 407, 73 (two sg13g2_lgcp_1 clock gates)
+   * - cell area
+     - 6942 um2
+   * - core area
+     - 17845 um2
+   * - power at typical, the flow's estimate
+     - 48.8 uW: 37.5 sequential, 10.1 clock tree and 1.2 combinational, of which 0.11 leakage
+
+The flow's power is a vectorless estimate that toggles every clock at its
+defined rate, the strobes at 25 MHz and both clock gates open, so it is the
+logic's power while events arrive every 40 ns, not its idle power. The idle
+figure of section 4 is the routed netlist simulated at transistor level with
+the kit's cell netlists (4432 devices) at tt, with the 10 MHz clock running
+and no events, over one prescaler period after the hold; the clock's buffer
+runs from a supply of its own and its power is not in the figure.
 
 8. Model
 ========

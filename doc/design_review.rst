@@ -57,14 +57,17 @@ as pending is not built yet and stands in the pending list of the sign-off.
        -740 mV and a full sweep up and back). In the clean-clone CI run of
        7f85886 the span of 135 / 135 / 134 codes fits a 9-bit code, and the
        return misses by one at every corner (pending, see G4). The logic
-       bench is pending with the counter and timer logic.
+       bench drives 141 up then 141 down strobes in both orders and
+       saturates the code at both ends (logic.failures).
    * - R5
      - Static power exceeded 15 uW once a free-running 10 MHz logic was
        counted.
      - Serious
      - Core budget 9.6 uW, and the logic clock-gated but for a 4-bit
        prescaler.
-     - idle bench (core only until the logic exists).
+     - idle bench, with the routed logic at transistor level and its clock
+       running beside the core (idle.power_uw, with idle.core_uw and
+       idle.logic_uw).
    * - R6
      - With the first systematic limits, about 25 % of parts chattered at a
        corner, and the PMOS half of each switch cancelled no NMOS charge.
@@ -101,7 +104,11 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Moderate
      - 3-bit Gray counter per strobe, synchronised and differenced each
        clock.
-     - Pending with the counter and timer logic.
+     - logic bench: 4000 bursts of strobes 40 ns apart at random phase to
+       the clock (seed 1), with the synchronisers' first stage taking a bit
+       that changed less than 2 ns before the edge at random as old or new.
+       The planted binary counter (tests/faults/binary_event_counter.patch)
+       fails it.
    * - R10
      - No noise budget. kT/C of about 49 uV a event at 100 C walks the zero
        by about 1 LSB over 50 000 events.
@@ -159,7 +166,11 @@ as pending is not built yet and stands in the pending list of the sign-off.
      - Serious
      - The enable must come from a two-flop wake-up synchroniser clocked
        continuously at 10 MHz.
-     - Pending with the counter and timer logic, which carries the rule.
+     - seacross_logic: the event gate's enable is the wake-up
+       synchroniser's output or registered signals of the clock's own
+       domain. The logic bench's bursts reach the case where the wake-up
+       and count synchronisers resolve one strobe on different edges
+       (Design failures, section 6.1).
 
 2. Review of the first converter
 ================================

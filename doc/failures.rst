@@ -561,3 +561,71 @@ ramp ended the model kept extrapolating it. A sweep that stopped at -740 mV
 went on giving DEC events for the 20 us that the input was held. The source
 now gives the slope of each stretch with its sample, and a held input gives a
 slope of zero.
+
+6. Logic
+========
+
+6.1 Timer restarted by a record that no clock took
+--------------------------------------------------
+
+The first cut of the counter and timer reported an interval of 1 where the
+testbench counted 4 periods, twice in 4000 bursts of strobes 40 ns apart. The
+record that restarts the timer was decoded from the synchronised count and
+the count last taken, and the free-running prescaler acted on it on every
+clock. A strobe within the synchronisers' aperture was resolved as new by
+the count's synchroniser and as old by the wake-up synchroniser, so the
+event gate closed for one period with the new count already in the
+synchroniser, and the timer restarted on that edge with no record. A record
+now restarts the timer only on an edge that the event gate passes, and the
+testbench ran with no failure on seeds 1 to 3.
+
+6.2 Reset missed at time zero in two-state simulation
+-----------------------------------------------------
+
+The first run of the testbench showed the hold flag low during reset and
+records inside the hold. Verilator starts every signal at zero, so an
+asynchronous reset that is low from time zero has no falling edge, and the
+flops behind the synchronised reset never took their reset value. The
+testbench is built with --x-initial-edge, which gives the edge from unknown
+to zero at time zero. The reset test in Icarus starts from unknown values
+and shows no unknown output on the RTL or on the synthesised netlist.
+
+6.3 Logic netlist read with its ports out of order
+--------------------------------------------------
+
+The first idle run of the routed logic drew 7 uA from the supply at the
+operating point and failed its idle check. The routed netlist lists its
+ports in alphabetical order, and the converter wrote the subcircuit's ports
+in the order of the netlist's header while the idle deck connected them in
+the order of the port table, so the clock drove rst_n and the outputs were
+tied to inputs. The converter now writes the ports in an order that the
+idle bench gives (clk, rst_n, ev_up, ev_dn, code, interval, valid, inc,
+dec) and stops when the two sets of ports differ; the operating-point
+current fell to 69 nA.
+
+6.4 Clock edges of the routed logic at the 0.2 ns step cap
+----------------------------------------------------------
+
+The routed logic has about 4400 devices, and a transient of it at the 0.2 ns step
+cap that the converter decks use would take over an hour for the 7.3 us that
+the idle power needs (5 us of hold after reset, then one prescaler period).
+With the step left free between edges, the run stopped at the first falling
+clock edge with a time step too small, with the step capped at 10 ns and at
+1 ns alike, as the kit's PSP103 has no Newton limiting. The idle deck now
+holds the step to 0.2 ns for 2 ns after each clock edge with the breakpoints
+of a guide source and leaves it free between edges; a 5 ns hold gave the
+same power to 0.01 %. KLU cut the run time to 56 % of the default solver's
+with the same time points.
+
+6.5 Clock tree that toggled in idle
+-----------------------------------
+
+The first idle run of the whole IP gave 14.69 uW against 15 uW at tt, of
+which the routed logic drew 7.58 uW with no event. Only eight flops and the
+two clock gates sit on the free-running clock, but the flow's clock tree
+built them ten sg13g2_buf_4 buffers, three of them delay buffers that match
+the flops' clock latency to that of the gated flops behind the clock gates,
+and all ten toggled on every clock. The tree is now built of sg13g2_buf_1
+with no latency matching, so three buffers toggle; hold repair added six
+delay cells on data paths for the skew, the hold slack at fast fell from
+0.111 ns to 0.088 ns, and the logic draws 4.93 uW idle (CI run).

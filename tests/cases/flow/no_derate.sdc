@@ -1,0 +1,2 @@
+current_design seacross_logic
+create_clock -name clk -period 100.0000 [get_ports {clk}]

@@ -9,8 +9,10 @@ V_REF. A transistor-level decoder sequences the switches and emits INC and DEC
 strobes (EV_UP, EV_DN). A real-number SystemVerilog model of the core
 (model/) takes its parameters from the block benches at each corner and is
 compared with the transistors on the 24-level triangle. The counter and timer
-logic that turns the strobes into an up/down code and intervals is not built
-yet.
+logic (rtl/) turns the strobes into an up/down code and the intervals between
+records; it is synthesisable SystemVerilog, placed and routed on the kit's
+standard cells through the OpenROAD flow (flow/), and its routed netlist is
+simulated at transistor level beside the core for the idle power.
 
 ```
  VINP --10k--+--[csarray, P half]-- XP --[comparator]-- INC --+            +-- EV_UP
@@ -19,6 +21,9 @@ yet.
                   ^  VH, VL                              RST <---+   |
                   +------------ S1, PRE_UP, PRE_DN lines ------------+
  [bias: beta multiplier + start-up] --> VBP, VBN to both comparators and the decoder
+
+ EV_UP, EV_DN --[seacross_logic: Gray counters, synchronisers, code, timer]-- CODE, INTERVAL, VALID, INC, DEC
+                  ^ CLK 10 MHz, RST_N
 ```
 
 ## Results
@@ -48,7 +53,8 @@ times below. Three figures in one cell are tt / slow / fast.
 | comparator delay at 10 mV overdrive | at most 80 ns | 44.9 / 58.0 / 39.7 ns | every, extracted | comparator | CI |
 | threshold-difference sigma | at most 2 mV | 1.60 mV over 30 samples | tt, extracted | pair | CI |
 | events under 25 MHz VDD ripple | 0 | 0 / 0 / 0 | every, extracted | ripple | CI |
-| static power, core alone | at most 15 uW | 7.11 uW | tt, extracted | idle | CI |
+| static power, whole IP, logic clocked at 10 MHz | at most 15 uW | 12.04 uW | tt, core extracted, logic routed | idle | CI |
+| static power, core alone and logic alone | | 7.11 and 4.93 uW | tt, core extracted, logic routed | idle | CI |
 | bias current 20 us after the ramp | at least 100 nA | 203.6 / 133.7 / 393.5 nA | every, 1 us and 1 ms ramps | startup | CI |
 | bias settling | at most 20 us | 3.5 / 4.4 / 2.5 us (1 us ramp), 0 (1 ms ramp) | every | startup | CI |
 | start-up DEC events after RESET_N (project) | at least 1 | 7 / 7 / 7 | every, extracted | release | CI |
@@ -77,12 +83,21 @@ times below. Three figures in one cell are tt / slow / fast.
 | codes spanned from a reset at -740 mV to +740 mV (project) | 132 to 148 | 135 / 135 / 134 | every, model | modelcases | CI |
 | code after that sweep and back (project) | 0 | 1 / 1 / 1, not met | every, model | modelcases | CI |
 | comparator trips the model saw late (project) | 0 | 0 at every corner | every, model | model, modelcases | CI |
-| logic, flow | | not built | | | |
+| failed checks of the logic's testbench | 0 | 0 in 5890 records | RTL | logic | CI |
+| outputs unknown after reset | 0 | 0 on the RTL and on the routed netlist | RTL, routed | logic | CI |
+| setup slack of the logic, slow and fast | at least 0 ns | 18.870 ns (18.870 / 19.552) | routed | flow | CI |
+| hold slack of the logic, slow and fast | at least 0 ns | 0.088 ns (0.207 / 0.088) | routed | flow | CI |
+| derate in the flow's timing | at least 5 % | 5 % | routed | flow | CI |
+| violations after detailed routing | 0 | 0 | routed | flow | CI |
 
-The static power covers the converter core alone, because the counter and
-timer logic does not exist yet. The idle run holds the input where RESET_N
-found it and fails on any strobe. Four planted faults were caught in the CI
-run: tests/faults/no_gap2.patch (S1 closing without the second non-overlap
+The static power is that of the whole IP: the converter core's idle run,
+which holds the input where RESET_N found it and fails on any strobe, and
+beside it the routed logic at transistor level with its 10 MHz clock running
+and no events, over one prescaler period after the 5 us hold (datasheet,
+section 7.5). Five planted faults were caught in the CI
+run: tests/faults/binary_event_counter.patch (event counters that count and
+are read in binary, so a strobe at a clock edge can be taken with some bits
+old and some new) by the logic's testbench, tests/faults/no_gap2.patch (S1 closing without the second non-overlap
 gap) by the decoder gap row, tests/faults/no_stage2_reset.patch (the
 comparator's stage2 clear device with its gate on VDD, in the schematic and
 the layout) by the recovery row, tests/faults/clear_gate_on_vdd.patch (the
@@ -133,7 +148,10 @@ signoff/pending, which CI prints.
 
 Tools used from the machine: `signoff`, ngspice 45 with the kit's OSDI models,
 KLayout (PCells, DRC), Magic and Netgen (extraction and LVS, through
-`signoff`), Verilator 5 (the model), the IHP SG13G2 kit 0.3.0 under
+`signoff`), Verilator 5 (the model and the logic's testbench), Icarus
+Verilog 13 (the logic's reset test), Yosys and OpenROAD through the
+OpenROAD flow scripts in `$FLOW_HOME` (platform ihp-sg13g2; its `make lvs`
+fails as installed and is not called), the IHP SG13G2 kit 0.3.0 under
 `$PDK_ROOT`, GNU make and Python 3 with pytest and NumPy (installed by
 `.ci/run`).
 
@@ -145,11 +163,14 @@ the test command that CI runs.
 
 ```
 make triangle          # triangle at tt: inc_events, dec_events, code_return, step spread
-make check             # unit tests, layouts, signoff run on every configuration, the pending list
+make check             # unit tests, layouts, the logic's flow, signoff run on every configuration, the pending list
 ```
 
-One bench at one corner runs with `make sim BENCH=comparator CORNER=slow`, and
-`make layout` draws the array and the comparator into build/gds/. The
+One bench at one corner runs with `make sim BENCH=comparator CORNER=slow`,
+`make layout` draws the array and the comparator into build/gds/, and
+`make logic` takes the counter and timer through the flow and leaves its
+routed netlist in build/logic/, which the idle bench and the reset test
+read. The
 recorded runs, which CI does not run, are `make fullscale` (tt),
 `make catchup` (slow), `make hold` (fast), `make crossings` (each block's
 short bench at the supply, temperature and passive crossings) and
@@ -161,9 +182,11 @@ records/records.toml and write their output to doc/records/.
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top netlist seacross.sp |
+| rtl/ | the counter and timer logic, synthesisable SystemVerilog |
+| flow/ | the OpenROAD flow's design configuration, constraints and report scripts for the logic |
 | model/ | the real-number SystemVerilog model of the core, its testbench, and the SNDR measurement |
 | layout/ | KLayout scripts that draw the array and the comparator from the kit's PCells |
-| benches/ | ngspice testbenches, their shared includes, events.py, which measures the converter runs, and model.py, the model bench |
+| benches/ | ngspice testbenches, their shared includes, events.py, which measures the converter runs, model.py, the model bench, the logic's testbenches (logic.py), the flow script (flow.py) and the idle bench (idle.py) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | the configuration of the recorded runs outside CI |
 | tests/ | unit tests of the measurement, test cases, planted faults |
