@@ -19,7 +19,7 @@ converter and comparator figure below comes from their extracted netlists
 (capacitance only), with the bias and the decoder as schematics with
 estimated wire loads. The model figures of section 8 come from the
 real-number model with the parameters of the block benches at the same
-corner. Figures marked CI come from the clean-clone CI run of commit d8076bc,
+corner. Figures marked CI come from the clean-clone CI run of commit 1f49dfd,
 and the recorded runs name their own commit (doc/records/).
 
 2. Ports
@@ -251,7 +251,7 @@ The array and the comparator are drawn by KLayout scripts in layout/ from the
 kit's PCells, with their own wiring. Each has an analog sign-off
 configuration of its own (signoff/csarray.toml, signoff/comparator.toml),
 which passes the kit's DRC with no error and matches its schematic in LVS.
-The table gives the figures of the clean-clone CI run of commit d8076bc.
+The table gives the figures of the clean-clone CI run of commit 1f49dfd.
 
 .. list-table::
    :header-rows: 1

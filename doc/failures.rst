@@ -601,7 +601,7 @@ the order of the port table, so the clock drove rst_n and the outputs were
 tied to inputs. The converter now writes the ports in an order that the
 idle bench gives (clk, rst_n, ev_up, ev_dn, code, interval, valid, inc,
 dec) and stops when the two sets of ports differ; the operating-point
-current fell to 69 nA.
+current fell to 69 nA in a run of the deck at tt.
 
 6.4 Clock edges of the routed logic at the 0.2 ns step cap
 ----------------------------------------------------------
@@ -614,18 +614,23 @@ clock edge with a time step too small, with the step capped at 10 ns and at
 1 ns alike, as the kit's PSP103 has no Newton limiting. The idle deck now
 holds the step to 0.2 ns for 2 ns after each clock edge with the breakpoints
 of a guide source and leaves it free between edges; a 5 ns hold gave the
-same power to 0.01 %. KLU cut the run time to 56 % of the default solver's
-with the same time points.
+same power to 0.01 % over 0.5 to 1.3 us, and KLU cut the run time of a
+0.6 us stretch to 56 % of the default solver's with the same time points
+(runs of the deck at tt, before commit 1f49dfd, with the reset released at
+0.2 us).
 
 6.5 Clock tree that toggled in idle
 -----------------------------------
 
-The first idle run of the whole IP gave 14.69 uW against 15 uW at tt, of
-which the routed logic drew 7.58 uW with no event. Only eight flops and the
-two clock gates sit on the free-running clock, but the flow's clock tree
-built them ten sg13g2_buf_4 buffers, three of them delay buffers that match
-the flops' clock latency to that of the gated flops behind the clock gates,
-and all ten toggled on every clock. The tree is now built of sg13g2_buf_1
-with no latency matching, so three buffers toggle; hold repair added six
-delay cells on data paths for the skew, the hold slack at fast fell from
-0.111 ns to 0.088 ns, and the logic draws 4.93 uW idle (CI run).
+The first idle run of the whole IP (signoff sim of the idle bench at tt on
+the work tree that became commit 1f49dfd, before this change) gave
+14.69 uW against 15 uW, of which the routed logic drew 7.58 uW with no
+event. Only eight flops and the two clock gates sit on the free-running
+clock, but the flow's clock tree gave them ten sg13g2_buf_4 buffers, three
+of them delay buffers that match the flops' clock latency to that of the
+flops behind the clock gates, and all ten toggled on every clock. The tree
+is now built of sg13g2_buf_1 with no latency matching, so three buffers
+toggle; hold repair added six delay cells on data paths for the skew, the
+hold slack at fast fell from 0.111 ns to 0.088 ns, and the logic draws
+4.93 uW idle and the whole IP 12.04 uW (clean-clone CI run of commit
+1f49dfd).

@@ -35,7 +35,7 @@ extracted netlists, with the bias and the decoder as schematics with
 estimated wire loads. Model figures come from the real-number model with
 the parameters of the block benches at the same corner in the same run, on
 the same extracted blocks. Rows not met or not built stand in
-signoff/pending. CI is the clean-clone CI run of commit 7f85886, which ended
+signoff/pending. CI is the clean-clone CI run of commit 1f49dfd, which ended
 SIGNOFF OPEN with every failed item on the pending list, and SIGNOFF PASS
 for the array and the comparator configurations. It also gave the bench
 times below. Three figures in one cell are tt / slow / fast.
@@ -195,36 +195,46 @@ records/records.toml and write their output to doc/records/.
 ## Bench run times
 
 The table gives the wall time of each run in the clean-clone CI run of commit
-7f85886 on 8 cores, with nothing else running on the machine, read from the
+1f49dfd on 8 cores, with nothing else running on the machine, read from the
 first and last file that each run wrote in its folder.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| model | 3 corners | 13.0 to 13.4 min | 39.7 min |
-| triangle | 3 corners | 9.3 to 9.9 min | 28.9 min |
-| release | 3 corners | 6.9 to 7.2 min | 21.0 min |
-| ripple | 3 corners | 6.3 to 6.7 min | 19.2 min |
-| modelcases | 3 corners | 3.2 to 4.2 min | 11.5 min |
-| comparator | 3 corners | 1.7 to 1.8 min | 5.1 min |
-| decoder | 3 corners and fast at 1.08 V | 0.6 to 0.7 min | 2.7 min |
-| pair | 30 samples at tt | 4 to 7 s | 2.5 min |
-| idle | tt | 1.5 min | 1.5 min |
+| model | 3 corners | 8.2 to 8.5 min | 25.0 min |
+| triangle | 3 corners | 6.0 to 6.2 min | 18.4 min |
+| idle | tt, core and logic side by side | 17.9 min | 17.9 min |
+| release | 3 corners | 4.3 to 4.4 min | 13.1 min |
+| ripple | 3 corners | 4.0 to 4.1 min | 12.1 min |
+| modelcases | 3 corners | 2.4 to 2.5 min | 7.4 min |
+| comparator | 3 corners | 1.1 min | 3.2 min |
+| flow | once | 2.1 min | 2.1 min |
+| pair | 30 samples at tt | 3 to 4 s | 1.7 min |
+| decoder | 3 corners and fast at 1.08 V | 22 to 24 s | 1.5 min |
+| logic | once | 12 s | 0.2 min |
 | nodecurrent, startup | 3 corners | a few seconds | 0.2 min |
-| planted faults | 3 in seacross, 1 in comparator | 1.2, 3.5 and 7.4 min of wall time | |
+| make logic, ahead of the sign-off | once | 2.1 min | 2.1 min |
+| planted faults | 4 in seacross, 1 in comparator | 0.7, 1.4, 2.3 and 4.7 min of wall time | 9.1 min |
 | csarray and comparator configurations | DRC, LVS, extraction, block bench | | about 1 min of wall time |
 
-The whole CI run took 28.7 minutes of wall time against the 30 minutes
-budgeted, and the bench run times add up to 132 minutes, about 150 with the
-planted faults' own runs, at the edge of the 150 minutes that let a 2-core
-machine finish within CI's 120-minute limit. The model bench reruns the
-block benches (about 2.5 minutes) and the transistor triangle (about 10),
-and its Verilator build and model runs take about a minute. The core
-simulates about 176 devices, 39 in each extracted comparator, and a
-converter run costs about 15 s per simulated microsecond with every deck
-capping the step at 0.2 ns (Design failures, section 4.2). The converter
-benches start from the operating point with the supply up and release
-RESET_N after 0.5 us, except the release bench, which ramps the supply from
-0 V. The triangle simulates 40 to 42 us: start-up events, the two
-approaches at 1 mV/us that its window row is measured on, and the 24-level
-triangle at 20 mV/us, which alone takes 27 us. It sits at the edge of its
-10-minute budget, which stands in signoff/pending.
+The whole CI run took 26.7 minutes of wall time against the 30 minutes
+budgeted, and the bench run times add up to 103 minutes, about 114 with
+make logic and the planted faults' own runs. The same converter benches
+ran about a third faster than in the clean-clone CI run of commit 7f85886
+(the triangle 6.2 minutes a corner against 9.9) with nothing changed in
+them, so the machine's speed varies from run to run. The idle bench is the
+longest single run and sets the sign-off's wall time: the routed logic has
+4432 devices, and its 7.3 us transient, 5 us of hold after reset and one
+prescaler period, takes about 18 minutes with the step held to 0.2 ns for
+2 ns after each clock edge (Design failures, section 6.4). The model bench
+reruns the block benches and the transistor triangle, and its Verilator
+build and model runs take about a minute. The core simulates about 176
+devices, 39 in each extracted comparator, and a converter run cost about
+15 s per simulated microsecond in the clean-clone CI run of 7f85886 and
+about 9 s in this one, with every deck capping the step at 0.2 ns (Design
+failures, section 4.2). The converter benches start from the
+operating point with the supply up and release RESET_N after 0.5 us, except
+the release bench, which ramps the supply from 0 V. The triangle simulates
+40 to 42 us: start-up events, the two approaches at 1 mV/us that its window
+row is measured on, and the 24-level triangle at 20 mV/us, which alone takes
+27 us. Its 10-minute budget stands in signoff/pending, as it met it only on
+some runs.
