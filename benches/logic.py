@@ -15,7 +15,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("seacross_gray.sv", "seacross_sync.sv", "seacross_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("seacross_gray_code.sv", "seacross_gray.sv", "seacross_sync.sv",
+                                        "seacross_logic.sv")]
 NETLIST = ROOT / "build" / "logic" / "seacross_logic.v"
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.par"
 SEED = 1

@@ -11,7 +11,8 @@ export PLATFORM     = ihp-sg13g2
 # Sources and constraints
 # ----------------------------------------------------------------------------
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/seacross_logic.sv \
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/seacross_gray_code.sv \
+                            $(PROJECT_ROOT)/rtl/seacross_logic.sv \
                             $(PROJECT_ROOT)/rtl/seacross_gray.sv \
                             $(PROJECT_ROOT)/rtl/seacross_sync.sv
 export VERILOG_DEFINES    = -D SYNTHESIS

@@ -3,7 +3,9 @@
 // ============================================================================
 `timescale 1ns/1ps
 
-module seacross_gray (
+module seacross_gray
+    import seacross_gray_code::*;
+(
     input  logic       strobe,
     input  logic       rst_n,
     output logic [2:0] count
@@ -11,13 +13,13 @@ module seacross_gray (
 
     logic [2:0] binary, next;
 
-    assign binary = {count[2], count[2] ^ count[1], count[2] ^ count[1] ^ count[0]};
+    assign binary = gray_to_binary(count);
     assign next   = binary + 3'd1;
 
     always_ff @(posedge strobe or negedge rst_n)
         if (!rst_n)
             count <= '0;
         else
-            count <= next ^ (next >> 1);
+            count <= binary_to_gray(next);
 
 endmodule

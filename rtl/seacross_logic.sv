@@ -3,7 +3,9 @@
 // ============================================================================
 `timescale 1ns/1ps
 
-module seacross_logic (
+module seacross_logic
+    import seacross_gray_code::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        ev_up,
@@ -110,10 +112,6 @@ module seacross_logic (
     seacross_sync #(.WIDTH(6)) strobe_sync (
         .clk(clk_event), .rst_n(reset_n), .d({gray_up, gray_dn}), .q({sync_up, sync_dn})
     );
-
-    function automatic logic [2:0] gray_to_binary(logic [2:0] gray);
-        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-    endfunction
 
     // Events since the last clock, modulo 8
     assign ups    = gray_to_binary(sync_up) - gray_to_binary(seen_up);
