@@ -216,9 +216,14 @@ first and last file that each run wrote in its folder.
 | planted faults | 4 in seacross, 1 in comparator | 0.7, 1.4, 2.3 and 4.7 min of wall time | 9.1 min |
 | csarray and comparator configurations | DRC, LVS, extraction, block bench | | about 1 min of wall time |
 
-The whole CI run took 26.7 minutes of wall time against the 30 minutes
-budgeted, and the bench run times add up to 103 minutes, about 114 with
-make logic and the planted faults' own runs. The same converter benches
+The CI run of 1f49dfd took 26.7 minutes of wall time against the 30
+minutes budgeted, and its bench run times add up to 103 minutes, about 114
+with make logic and the planted faults' own runs. The clean-clone CI run of
+commit a2b9c21, which moved the Gray code conversions into one package and
+left the routed netlist the same to the byte, took 30.2 minutes and ended
+with the same verdicts (37 of 52 converter rows passed, every fault caught)
+and the same figures in the idle, logic, flow, SNDR, triangle code return
+and comparator delay rows, the rows compared. The same converter benches
 ran about a third faster than in the clean-clone CI run of commit 7f85886
 (the triangle 6.2 minutes a corner against 9.9) with nothing changed in
 them, so the machine's speed varies from run to run. The idle bench is the
