@@ -102,7 +102,7 @@ mismatch:
 	    | tee -a doc/records/mismatch_triangle.txt
 
 CROSSINGS       := ss_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
-CROSSING_BENCHES := csarray comparator decoder startup nodecurrent
+CROSSING_BENCHES := csarray comparator decoder startup tailcurrent leakage nodecurrent cmservo
 
 crossings:
 	mkdir -p doc/records

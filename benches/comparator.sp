@@ -55,7 +55,7 @@ cfload  floadf  0       5f
 vftie   ftie    0       {thr-3m}
 btie    inpf    ftie    i=(v(inpf)-v(ftie))*(time < 100n ? 1e-4 : 0)
 
-* The beta multiplier also has a state with no current, so its gates are
+* The bias also has a state with no current, so its gates are
 * given a start near the running state. Every run checks its current.
 .nodeset v(vbn)=0.27 v(vbp)={vdd-0.42}
 

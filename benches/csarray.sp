@@ -6,6 +6,7 @@ csarray: share ratio and input gain of both halves
 .include ../ip/csarray.sp
 .include ../ip/comparator.sp
 .include ../ip/bias.sp
+.include ../ip/cmservo.sp
 
 * ----------------------------------------------------------------------------
 * Levels
@@ -72,6 +73,12 @@ xcmpp    xp       vref     outp     rst      vbp      vbn      vdd      0       
 xcmpn    xn       vref     outn     rst      vbp      vbn      vdd      0        comparator
 cl_outp  outp     0        5f
 cl_outn  outn     0        5f
+
+* The node-sum servo's sense gates load both nodes. Its sinks pass
+* picoamperes, nothing in a run of microseconds.
+vsvrst   svrst    0        {vdd}
+xservo   xp xn vh vl vbp vbn svrst gsv gsv vdd 0 cmservo
+cw_gsv   gsv      0        5f
 
 * ----------------------------------------------------------------------------
 * Test charge for the node capacitance

@@ -21,11 +21,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+
+# cmservo imports this file as module model. Run as a script, this file must
+# be that module too, or cmservo would raise another module's RunFailed.
+sys.modules.setdefault("model", sys.modules[__name__])
+import cmservo  # noqa: E402
 import events  # noqa: E402
 import sndr  # noqa: E402
 
-CELLS = ("csarray", "comparator", "bias", "decoder")
-BLOCKS = ("comparator", "csarray", "decoder", "nodecurrent", "noise")
+CELLS = ("csarray", "comparator", "bias", "decoder", "cmservo")
+BLOCKS = ("comparator", "csarray", "decoder", "leakage", "nodecurrent", "noise")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 FULL_SCALE = 0.74
@@ -84,6 +89,11 @@ def run_deck(name, folder, header, netlist):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(spiceinit())
     (work / f"{name}.sp").write_text(compose(ROOT / "benches" / f"{name}.sp", header, netlist))
+    return run_composed(name, work)
+
+
+def run_composed(name, work):
+    """Runs the composed deck NAME.sp in folder work and returns its figures."""
     with open(work / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -124,7 +134,7 @@ def mid_level():
 
 def parameters(blocks, vref, vstep):
     """Model parameters in volts, ns, fF and pA from the block figures."""
-    comparator, array, decoder, node, noise = (blocks[name] for name in BLOCKS)
+    comparator, array, decoder, leakage, node, noise, servo = (blocks[name] for name in BLOCKS + ("cmservo",))
     offset, step3, step10, step30, ramp1, ramp3, ramp9, ramp27 = needed(
         comparator, "comparator",
         ["offset_mv", "delay3_ns", "delay_ns", "delay30_ns",
@@ -134,7 +144,10 @@ def parameters(blocks, vref, vstep):
     phases = [f"{side}_{phase}" for side in ("up", "dn")
               for phase in ("strobe", "open", "close", "release", "strobe_end")]
     timing = needed(decoder, "decoder", [f"{phase}_ns" for phase in phases])
-    leak3_p, leak3_n, leak6_p, leak6_n = needed(node, "nodecurrent", ["xp_pa", "xn_pa", "xp6_pa", "xn6_pa"])
+    leak3_p, leak3_n, leak6_p, leak6_n = needed(
+        leakage, "leakage", ["xp_open_pa", "xn_open_pa", "xp6_open_pa", "xn6_open_pa"])
+    (servo_diff,) = needed(node, "nodecurrent", ["diff_pa"])
+    servo_error, servo_hz = needed(servo, "cmservo", ["sum_error_mv", "crossing_hz"])
     plate, loop = needed(noise, "noise", ["plate_noise_uv", "loop_noise_uv"])
 
     share = (share_p + share_n) / 2
@@ -147,6 +160,7 @@ def parameters(blocks, vref, vstep):
         "cnode_p": cnode_p, "cnode_n": cnode_n,
         "leak3_p": leak3_p, "leak6_p": leak6_p, "leak3_n": leak3_n, "leak6_n": leak6_n,
         "leak_scale": 1.0,
+        "servo_offset": servo_error * 1e-3, "servo_hz": servo_hz, "servo_diff": servo_diff,
         "noise": share * math.hypot(plate, (1 - share) * loop) * 1e-6,
         "seed": 1,
         "ramp1_slope": 1, "ramp3_slope": 3, "ramp9_slope": 9, "ramp27_slope": 27,
@@ -433,6 +447,7 @@ def main(arguments):
     vref, vstep = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VSTEP"])
 
     blocks = {name: run_deck(name, folder, header, netlist) for name in BLOCKS}
+    blocks["cmservo"] = cmservo.run(folder, header, netlist)
     values = parameters(blocks, vref, vstep)
     if arguments == ["triangle"]:
         run_deck("triangle", folder, header, netlist)
@@ -446,6 +461,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (RunFailed, events.BadRecord, sndr.BadRecord, OSError, KeyError) as error:
+    except (RunFailed, events.BadRecord, sndr.BadRecord, OSError, KeyError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,7 @@
 .param   ripple  = 0
 .param   tripple = 1
 
-* The beta multiplier also has a state at zero current, so the operating
+* The bias also has a state at zero current, so the operating
 * point starts from the running bias.
 .nodeset v(xdut.vbn)=0.27 v(xdut.vbp)={vdd-0.42}
 

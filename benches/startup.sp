@@ -21,12 +21,17 @@ xtail  tail   tail     0    0    sg13_lv_nmos w=1u l=4u ng=1 m=16
 xnload sink   vbn      0    0    sg13_lv_nmos w=1u l=4u ng=1 m=16
 xsink  sink   sink     vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1 m=16
 
-* reference mirror
-* The unit NMOS has marked drain-induced barrier lowering, so the reading
-* mirror is held at a quarter of VDD, close to the drain voltage of the diode.
-xmref  mirror vbn      0    0    sg13_lv_nmos w=1u l=4u ng=1
-vmeas  sense  mirror   0
-esense sense  0        vdd  0    0.25
+* reference mirrors
+* The comparators' side is read through a unit on VBP with its drain at half
+* VDD, within 0.2 V of the comparator tail's own drain at every corner. The
+* unit NMOS has marked drain-induced barrier lowering, so the delay cells'
+* side is read with its drain held at a quarter of VDD.
+xmref  mirror vbp      vdd  vdd  sg13_lv_pmos w=2u l=4u ng=1
+vmeas  mirror sense    0
+esense sense  0        vdd  0    0.5
+xmsink sinkrd vbn      0    0    sg13_lv_nmos w=1u l=4u ng=1
+vsinkm sinkse sinkrd   0
+esink  sinkse 0        vdd  0    0.25
 
 .control
 let tstop = tramp + 60e-6
@@ -34,6 +39,7 @@ let tmax  = tstop/3000
 tran $&tmax $&tstop 0 $&tmax
 
 let iref    = i(vmeas)*1e9
+let isink   = i(vsinkm)*1e9
 let isupply = i(vcell)*1e9
 let t20     = tramp + 20e-6
 
@@ -59,8 +65,9 @@ else
   let settle_us = -1
 end
 
+let sink_na   = isink[length(isink)-1]
 let supply_na = isupply[length(isupply)-1]
-print bias_na settle_us final_na supply_na
+print bias_na settle_us final_na sink_na supply_na
 
 .endc
 .end

@@ -297,9 +297,8 @@ and G13 to G17. The model benches (model and modelcases) are command benches
 run at tt, slow and fast in CI on the extracted core, and their rows cover
 every corner unless a corner is named. Figures are the review's own unless a
 run is named. The table gives each finding with its covering run, or the
-pending item that will cover it (cmservo for the common-mode servo and its
-rows, tail_fast for the comparator tail at fast, sum_step_bench for the node
-sum read per event).
+pending item that will cover it (sum_step_bench for the node sum read per
+event).
 
 .. list-table::
    :header-rows: 1
@@ -320,9 +319,9 @@ sum read per event).
      - Comparator tail held near its tt current at fast (G8), and the node
        sum held by a common-mode servo (G12).
      - model.sndr_db at every corner, and model_sndr_margin
-       (modelcases.sndr_leak150_db, node current raised by half). Both will
-       miss at fast until cmservo holds the node sum. tail_fast and cmservo
-       are pending.
+       (modelcases.sndr_leak150_db, node current raised by half), with the
+       servo in the model. tail_fast (tailcurrent bench) and the servo's rows
+       (cmservo, nodecurrent and leakage benches).
    * - G2
      - The node current grows as the node falls. With the nodes held 3 and
        6 mV below V_REF the extracted core takes 20.74 and 21.20 pA at
@@ -338,10 +337,10 @@ sum read per event).
        too. A thick-oxide
        input pair is the remedy beyond the specification's devices.
      - model_slow_excursion (modelcases.slow_code_return) and model_slow_sine
-       (modelcases.sndr_slow_db) at every corner. The slow excursion will miss
-       until cmservo holds the node sum. With the sum held, the event model
-       returns the code at 0.5 LSB/ms at fast and 0.2 LSB/ms at tt, and the
-       conductance then sets the slowest tracked input.
+       (modelcases.sndr_slow_db) at every corner, with the servo in the model,
+       and the differential node conductance with the servo working
+       (nodecurrent.conductance_ps), which the datasheet turns into the
+       slowest tracked input.
    * - G3
      - The replica of F11 copied the input device's gate current through a
        long NMOS diode and sank 1.9 nA, because an sg13_lv_nmos at zero gate
@@ -350,8 +349,8 @@ sum read per event).
      - No mirror on the node. Sinks are held beyond threshold in the off
        direction, first in a replica scheme (G9 to G11) and now in the
        common-mode servo (G12).
-     - seacross:spec:node_current_p and seacross:spec:node_current_n
-       (pending at fast), and cmservo (pending).
+     - node_current_p and node_current_n (nodecurrent bench, net current
+       with the servo working) at every corner.
    * - G4
      - The full-scale sweep at tt returns one code high. The node sum settles
        about 0.39 mV higher on rising sweeps than on falling ones, the mean
@@ -407,8 +406,8 @@ sum read per event).
      - Serious
      - The comparator tail at fast is held within 1.2 times its tt value
        (delay near 56 ns at fast, inside 80 ns) before the servo is sized.
-     - tail_fast (pending), and seacross:spec:node_current_p and
-       seacross:spec:node_current_n (pending at fast).
+     - tail_fast (tailcurrent bench, at most 2.72 uA at fast), and the
+       open-loop node current of the leakage bench.
    * - G9
      - A subthreshold PMOS sink whose source is the node changes its current
        by e per thermal voltage, about 0.6 nS at 19 pA. Each node is then
@@ -419,7 +418,8 @@ sum read per event).
      - The nodes sit on the sinks' drains, with NMOS sinks to a common
        source node held about 0.15 to 0.2 V above their gate. The rule
        carries over to cmservo's sinks (G12).
-     - model_slow_excursion, and cmservo (pending).
+     - model_slow_excursion, and the nodecurrent bench's differential
+       conductance with the servo working.
    * - G10
      - In the servo as first written the node sat on the diode side of a
        copied first stage, which is non-inverting to the output. A rise of
@@ -428,8 +428,8 @@ sum read per event).
      - Serious
      - A sink whose current rises with its gate, or an added inversion, and
        an .ac run of the loop at every corner with a phase-margin row.
-     - cmservo (pending), loop phase margin from an .ac run broken at the
-       sinks' gate at every corner.
+     - servo_phase_margin (cmservo bench, .ac run with the loop opened at
+       the sinks' gates around the settled state) at every corner.
    * - G11
      - With the replica's set point at V_REF while the nodes rest about 4 mV
        lower, the replica stage's offset and the sinks' mismatch left about
@@ -440,8 +440,9 @@ sum read per event).
      - Set point at the nodes' resting level or budgeted, offset budgeted,
        large sinks, and a mismatch limit on the difference of the two node
        currents at fast (0.5 pA). Carried over to cmservo (G12, G14).
-     - cmservo (pending), the sum's error and the offset of X_P - X_N over
-       mismatch, which stands in for the difference of the node currents.
+     - servo_sum_error (cmservo bench), node_offset at every corner and
+       node_offset_mismatch and servo_sum_sigma over mismatch (nodecurrent
+       bench), which stand in for the difference of the node currents.
    * - G12
      - An event model of slow excursions (10 LSB up at 0.2 LSB/ms, back at
        20 mV/us, measured node time constants) gave code returns of +2, +5,
@@ -454,9 +455,9 @@ sum read per event).
        sinks on both nodes, and the replica scheme (leakcomp) is dropped.
        G9 to G11 carry over to cmservo's sinks, loop sign and node
        difference.
-     - model_slow_excursion at every corner, which will miss until cmservo
-       holds the node sum, cmservo (pending), model_hold_events and the hold
-       record.
+     - model_slow_excursion and model_hold_events at every corner with the
+       servo in the model, the servo's rows, and the hold record (pending,
+       not rerun yet).
    * - G13
      - The sinks' gate must move by 0.15 to 0.3 V between slow-cold and
        fast-hot, so a proportional loop with a gain of about 0.7 (a 100 Hz
@@ -464,9 +465,12 @@ sum read per event).
        1 mV needs microamperes in the amplifier.
      - Serious
      - An integrating amplifier with a zero, so the sum's static error is
-       the offset of its sense alone.
-     - cmservo (pending), the sum's error and the sinks' gate span at
-       slow-cold and fast-hot.
+       the offset of its sense alone. A resistor for the zero would need
+       hundreds of megaohms (Design failures, section 7.1), so the
+       proportional path drives the sinks' gates through two gain stages and
+       a small integrator trims their level.
+     - servo_sum_error (cmservo bench) at every corner, which also prints
+       the sinks' gate and source levels at each corner.
    * - G14
      - X_P - X_N settles at the sinks' difference current over the node
        conductance, their relative mismatch times about 135, 154 and 235 mV
@@ -477,8 +481,9 @@ sum read per event).
      - Sink mismatch near 0.2 mV of threshold, by size, by swapping the
        sinks between the nodes faster than the node's time constant, or by
        trim.
-     - cmservo (pending), the offset of X_P - X_N over mismatch at every
-       corner.
+     - node_offset at every corner and node_offset_mismatch at tt and slow
+       (nodecurrent bench). The sinks are matched by size only, which the
+       mismatch row shows to be far from enough (pending).
    * - G15
      - Every sense of the sum has a cost. Devices on X_P and X_N need about
        26 um2 each for 1 mV sigma of the sum and add conductance. A V_M
@@ -490,9 +495,17 @@ sum read per event).
      - Serious
      - One sense is chosen and its offset budgeted at 1 mV sigma of the sum
        with its load. Devices on X stay PMOS, and a row holds the net inflow
-       positive at slow-cold over mismatch.
-     - cmservo (pending), the sum's error, the offset of X_P - X_N over
-       mismatch and the net inflow at slow-cold over mismatch.
+       positive at slow-cold over mismatch. As built the sense is four pairs
+       crossed between the nodes and V_H and V_L, which balance exactly at
+       the sum V_H + V_L whatever X_P - X_N is, and its devices on X are
+       NMOS, so that its loads can be PMOS, which keep their gain at fast
+       (Design failures, section 7.2). With its sinks at their floor the
+       servo took 0.06 pA out of each node at tt and 0.3 pA at fast, against
+       an inflow of 4.5 and 20.7 pA (a run outside CI, on the bias before
+       tail_fast).
+     - servo_sum_error and servo_sum_sigma, node_offset_mismatch, and
+       node_inflow_p and node_inflow_n (leakage bench at slow over
+       mismatch).
    * - G16
      - While RESET_N is low the nodes are driven and the loop is open, so the
        sinks' gate follows the sense error to a rail. At release a
@@ -504,8 +517,11 @@ sum read per event).
        until the bias runs, the sink's largest current is capped at a few
        times the fast inflow, the integrator has anti-windup, and the loop
        acquires from above.
-     - cmservo (pending), the clamp while RESET_N is low and the acquisition
-       after RESET_N.
+     - The clamp pulls the sinks' gates to VSS while RESET_N is low, and the
+       proportional path limits their largest current. The release bench
+       runs the converter with the servo from RESET_N, and the integrator's
+       range is bounded by its own supply. A separate acquisition row is not
+       built yet (pending).
    * - G17
      - A loop time constant of 1.6 ms at fast and about 24 ms at slow needs
        6 to 95 ms of settling, hundreds of hours of converter simulation at
@@ -514,6 +530,5 @@ sum read per event).
      - A bench of the arrays, comparators and cmservo with no events and no
        step cap, an .ac run at each corner, the release burst in the
        start-up bench, and the long settling in the model.
-     - cmservo (pending), its .ac and no-event rows, the acquisition after
-       RESET_N and the servo's long settling in the model, which comes with
-       the block.
+     - The cmservo bench (20 ms with no events, then its .ac run) at every
+       corner, the release bench, and the servo in the model.

@@ -32,6 +32,47 @@ drain voltage.
 cap_cmim is a subcircuit, so an instance named c... fails in plain ngspice
 with an unknown parameter. Every MIM instance is named x....
 
+1.4 Beta multiplier's current doubled at fast
+---------------------------------------------
+
+The beta multiplier's PTAT current over a falling resistor gave 1.93 times its
+tt current at fast (393.5 against 203.6 nA, startup bench), and the
+comparator's input devices ran at 2.1 uA against 1.1 uA. Their gate current
+into node X follows the device current, which doubled the node current at
+fast. The bias is now threshold-referenced: a follower holds the resistor at
+the gate voltage of the unit that defines VBN, and VBN falls by about a third
+from tt to fast as the rhigh and rppd string nearly does. The comparator tail
+is 2.27 / 2.16 / 2.15 uA at tt / slow / fast (tailcurrent bench) and the node
+current at fast fell from 20.7 to 12.6 pA without the servo.
+
+1.5 Kick on VBP latched the threshold-referenced core
+-----------------------------------------------------
+
+The first start-up of the new core pulled VBP towards VSS as the old one did,
+but VBP is also the follower's drain, so the core sat at about 3 nA with VBP
+at VBN for 20 us at slow, and settling took 21.4 us against 20. The kick now
+lifts the follower's gate through a source follower from VDD, which turns off
+once the kick clears.
+
+1.6 Follower loop with 30 to 38 degrees of margin
+-------------------------------------------------
+
+The follower loop has poles at the follower's gate and at VBN, which carries
+600 fF of decoupling and the delay cells' gates, within about a factor of two
+of each other. A 730 fF MIM capacitor on the follower's gate makes it the
+dominant pole, for 65 / 63 / 74 degrees at tt / slow / fast in an .ac run
+with the loop opened at that gate (a scratch run outside CI).
+
+1.7 Decoder strobe of 99 ns at fast with a flat current
+-------------------------------------------------------
+
+With equal currents on VBP and VBN the decoder's strobe reached 99.2 ns at
+fast, because its delay cells ramp down from VDD, a longer way at 1.32 V, and
+the old current's doubling at fast had hidden that. The mirror that feeds the
+VBN unit is now 1.2 units wide, and the strobe is 90.0 ns at fast (decoder
+bench). A first rppd share left the slow ramp trip at 120.26 ns against 120,
+and a larger share gives 118.7 ns.
+
 2. Comparator
 =============
 
@@ -562,6 +603,17 @@ went on giving DEC events for the 20 us that the input was held. The source
 now gives the slope of each stretch with its sample, and a held input gives a
 slope of zero.
 
+5.8 Array bench without the servo's load
+----------------------------------------
+
+With the node-sum servo in the core, the model's event times at fast parted
+from the transistor triangle's by 369 ns against a limit of 50 ns (model
+bench at fast, a run outside CI). The array bench, which gives the model its
+node gain and share ratio, did not load the nodes with the servo's sense
+gates, two 4/8 um NMOS a node, so the model's window stayed at 1.48 steps
+while the transistors' grew to 1.71. The array bench now carries the servo
+as a load.
+
 6. Logic
 ========
 
@@ -634,3 +686,56 @@ toggle; hold repair added six delay cells on data paths for the skew, the
 hold slack at fast fell from 0.111 ns to 0.088 ns, and the logic draws
 4.93 uW idle and the whole IP 12.04 uW (clean-clone CI run of commit
 1f49dfd).
+
+7. Node-sum servo
+=================
+
+7.1 Integrator without a practical zero
+---------------------------------------
+
+The first servo integrated the sense current into a capacitor on the sinks'
+gate with a series resistor for the zero. The node sum responds to the
+sinks' gate at only about 80 rad/s per unit of gain at slow (1.4 pA on
+1.1 pF), so a zero below the crossing needs a resistor of some hundreds of
+megaohms or a capacitor of some hundreds of picofarads. The proportional
+term now acts on the sinks' gates through two gain stages of about 6 each,
+and the integrator, a small OTA on the first stage's outputs, trims the
+gates' level through one PMOS. Its zero then sits far below the crossing,
+and the margin is 79 / 82 / 70 degrees at tt / slow / fast.
+
+7.2 NMOS mirrors out of saturation at fast
+------------------------------------------
+
+At fast, 100 C, a long sg13_lv_nmos passes about 25 nA per square at zero
+gate voltage, so an NMOS diode at the servo's few nanoamperes stands 20 to
+60 mV above VSS, below four thermal voltages. Mirrors and cross-coupled NMOS
+loads there lost their ratio and most of their gain, and the first versions
+left the sum 9 to 23 mV off at fast with 8 degrees of margin. The loads are
+PMOS now, which hold about 0.15 V of gate drive at fast, so the sense pairs
+are NMOS.
+
+7.3 Copies 35 % apart at unequal drain voltages
+-----------------------------------------------
+
+A 0.5/10 um NMOS at nanoamperes carries 35 % more at 0.9 V of drain than at
+0.14 V. An integrator whose two NMOS copies ended at different drain
+voltages left the sum 2 to 9 mV off. No NMOS copy is compared with another
+in the servo as drawn.
+
+7.4 Floating node in the netlist
+--------------------------------
+
+A wire-estimate capacitor was left on a node that a revision had removed, so
+every operating point of the servo failed with a singular matrix and fell
+back to a transient one, which looked like a loop that would not settle.
+
+7.5 Operating point of the series sinks
+---------------------------------------
+
+Each sink is four 0.15/10 um devices in series. An operating point left
+their inner nodes near 20 mV, and the sinks then carried 11 pA at tt with
+their gates at VSS. A transient moves the inner nodes to about 0.15 V within
+a millisecond and the current to well under 1 pA. The servo and
+node-current benches therefore take their figures from the end of a
+transient, with the nodes held at V_M through bench switches for the
+operating point only.

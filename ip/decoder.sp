@@ -10,7 +10,7 @@
 * falling. The ramp is discharged by a copy of I_REF and sensed by an
 * inverter whose trip sits near V_thn. The travel from VDD down to V_thn
 * shrinks at the slow corner and grows at the fast one, which offsets part of
-* the 3 to 1 spread of the bias current.
+* the spread of the bias current over the corners.
 
 .subckt delay_cell IN OUT VBN VDD VSS units=1 cap=2u
 xreset   ramp   IN     VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1         $ recharges the ramp within 1 ns

@@ -6,6 +6,7 @@
 .include comparator.sp
 .include bias.sp
 .include decoder.sp
+.include cmservo.sp
 
 .subckt seacross VINP VINN VREF VH VL RESET_N INC DEC EV_UP EV_DN VDD VSS
 
@@ -18,6 +19,10 @@ xcmpn XN VREF DEC RST VBP VBN VDD VSS comparator
 
 * bias
 xbias VBP VBN VDD VSS bias
+
+* node sum
+xservo XP XN VH VL VBP VBN RESET_N GSERVO GSERVO VDD VSS cmservo
+cw_gservo GSERVO VSS 5f
 
 * sequencing
 xdecoder INC DEC RESET_N VBN RST S1 S1B PRE_UP PRE_UPB PRE_DN PRE_DNB EV_UP EV_DN VDD VSS decoder

@@ -21,12 +21,13 @@ module seacross_model (
     // Parameters, from the block benches of one corner
     // ------------------------------------------------------------------------
     // Every value is read from the file named by +params=. Units are volts,
-    // nanoseconds, femtofarads and picoamperes.
+    // nanoseconds, femtofarads and picoamperes, except servo_hz in hertz.
     real vref, vhigh, vlow;
     real offset_p, offset_n;
     real gain_p, gain_n, share_p, share_n, delta_p, delta_n;
     real cnode_p, cnode_n;
     real leak3_p, leak6_p, leak3_n, leak6_n, leak_scale;
+    real servo_offset, servo_hz, servo_diff;
     real noise_v;
     real ramp_slope [];
     real ramp_delay [];
@@ -36,7 +37,7 @@ module seacross_model (
     real dn_strobe, dn_open, dn_close, dn_release, dn_strobe_end;
     longint seed;
 
-    localparam int PARAMETER_COUNT = 41;
+    localparam int PARAMETER_COUNT = 44;
 
     task automatic load_parameters();
         string path, line, name;
@@ -79,6 +80,9 @@ module seacross_model (
                 "leak3_n":         leak3_n       = value;
                 "leak6_n":         leak6_n       = value;
                 "leak_scale":      leak_scale    = value;
+                "servo_offset":    servo_offset  = value;
+                "servo_hz":        servo_hz      = value;
+                "servo_diff":      servo_diff    = value;
                 "noise":           noise_v       = value;
                 "seed":            seed          = longint'(value);
                 "ramp1_slope":     ramp_slope[0] = value;
@@ -108,6 +112,8 @@ module seacross_model (
         $fclose(file);
         if (seen.num() != PARAMETER_COUNT)
             $fatal(1, "model: %s holds %0d of %0d parameters", path, seen.num(), PARAMETER_COUNT);
+        if (servo_hz < 0.0)
+            $fatal(1, "model: %s: servo_hz %g is negative", path, servo_hz);
         step_drive[0] = 0.003;
         step_drive[1] = 0.010;
         step_drive[2] = 0.030;
@@ -186,12 +192,22 @@ module seacross_model (
 
     // Move both nodes to time now with the input linear from the last state
     task automatic advance(real now, real inp_now, real inn_now);
-        real span, xp_old, xn_old;
+        real span, xp_old, xn_old, inflow_p, inflow_n, sink, current_p, current_n;
         span = now - time_state;
         xp_old = xp;
         xn_old = xn;
-        xp += node_gain(1'b1) * (inp_now - inp_state) + leak(xp, leak3_p, leak6_p) * 1.0e-6 * span / cnode_p;
-        xn += node_gain(1'b0) * (inn_now - inn_state) + leak(xn, leak3_n, leak6_n) * 1.0e-6 * span / cnode_n;
+
+        // net node currents, pA: inflow, servo sink, sinks' difference
+        inflow_p = leak(xp, leak3_p, leak6_p);
+        inflow_n = leak(xn, leak3_n, leak6_n);
+        sink = servo_sink(inflow_p, inflow_n);
+        current_p = inflow_p - sink + servo_diff / 2.0;
+        current_n = inflow_n - sink - servo_diff / 2.0;
+
+        // input through the node gain, current over the node capacitance
+        xp += node_gain(1'b1) * (inp_now - inp_state) + current_p * 1.0e-6 * span / cnode_p;
+        xn += node_gain(1'b0) * (inn_now - inn_state) + current_n * 1.0e-6 * span / cnode_n;
+
         check_crossing(1'b1, xp_old, xp, time_state, now);
         check_crossing(1'b0, xn_old, xn, time_state, now);
         time_state = now;
@@ -207,6 +223,39 @@ module seacross_model (
         if (now > time_state)
             advance(now, inp_input + vinp_slope * (now - time_input), inn_input + vinn_slope * (now - time_input));
     endtask
+
+    // ------------------------------------------------------------------------
+    // Node-sum servo
+    // ------------------------------------------------------------------------
+    // The servo sinks the same current from both nodes. Settled, it carries
+    // the mean inflow, and around that it pulls the sum error e back at the
+    // loop's unity crossing, so that d(xp + xn)/dt is -2 pi servo_hz e with
+    // equal node capacitances. A servo_hz of zero stands for a core without
+    // the servo.
+    localparam real TWO_PI = 6.283185307179586;
+
+    function automatic real servo_sink(real inflow_p, real inflow_n);
+        real error, omega, cnode, sink, ceiling;
+        if (!reset_n || servo_hz == 0.0)
+            return 0.0;
+
+        // sum error
+        error = xp + xn - (vhigh + vlow) - servo_offset;
+        omega = TWO_PI * servo_hz;
+        cnode = (cnode_p + cnode_n) / 2.0;
+
+        // mean inflow plus the pull, pA (1 fF times 1 V/s is 1e-3 pA)
+        sink = (inflow_p + inflow_n) / 2.0 + omega * cnode * error / 2.0 * 1.0e-3;
+
+        // The sinks only sink, and their largest current is capped at a
+        // few times the inflow.
+        ceiling = 4.0 * (leak3_p > leak3_n ? leak3_p : leak3_n);
+        if (sink > ceiling)
+            sink = ceiling;
+        if (sink < 0.0)
+            sink = 0.0;
+        return sink;
+    endfunction
 
     // ------------------------------------------------------------------------
     // Comparators

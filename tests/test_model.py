@@ -102,3 +102,98 @@ def test_event_at_window_edge_pairs_with_the_other_record_whole():
     found = {1: [0.99e-6, 2.0e-6], -1: [5.0e-6]}
     times, directions = record([(1.02e-6, 1), (2.0e-6, 1), (5.0e-6, -1)])
     assert model.event_time_error(times, directions, found, 1.0e-6, 7e-6) == pytest.approx(30.0)
+
+
+# ----------------------------------------------------------------------------
+# Parameters from the block figures
+# ----------------------------------------------------------------------------
+
+BLOCK_FIGURES = {
+    "comparator": {"offset_mv": 0.05, "delay3_ns": 60.0, "delay_ns": 45.0, "delay30_ns": 37.0,
+                   "ramp1_trip_ns": 250.0, "ramp3_trip_ns": 165.0, "ramp_trip_ns": 109.0, "ramp27_trip_ns": 79.0},
+    "csarray": {"g_p": 0.826, "g_n": 0.823, "k2_p": 0.0918, "k2_n": 0.0921, "delta_p_uv": -1.2, "delta_n_uv": -0.7,
+                "cx_p_ff": 1091.0, "cx_n_ff": 1098.0},
+    "decoder": {f"{side}_{phase}_ns": 1.0 for side in ("up", "dn")
+                for phase in ("strobe", "open", "close", "release", "strobe_end")},
+    "leakage": {"xp_open_pa": 20.7, "xn_open_pa": 20.6, "xp6_open_pa": 21.2, "xn6_open_pa": 21.1},
+    "nodecurrent": {"diff_pa": -0.3, "conductance_ps": 150.0, "offset_mv": -2.0, "sum_error_mv": 0.2},
+    "noise": {"plate_noise_uv": 100.0, "loop_noise_uv": 200.0},
+    "cmservo": {"sum_error_mv": 0.18, "crossing_hz": 10960.0, "pm_deg": 70.0},
+}
+
+
+def test_leak_comes_from_the_open_sinks_and_the_servo_from_its_benches():
+    values = model.parameters(BLOCK_FIGURES, 0.35, 0.09)
+    assert (values["leak3_p"], values["leak3_n"], values["leak6_p"], values["leak6_n"]) == (20.7, 20.6, 21.2, 21.1)
+    assert values["servo_offset"] == pytest.approx(0.18e-3)
+    assert values["servo_hz"] == 10960.0
+    assert values["servo_diff"] == -0.3
+
+
+def test_missing_servo_figure_fails():
+    figures = dict(BLOCK_FIGURES, cmservo={"sum_error_mv": 0.18, "pm_deg": 70.0})
+    with pytest.raises(model.RunFailed, match="crossing_hz"):
+        model.parameters(figures, 0.35, 0.09)
+
+
+# ----------------------------------------------------------------------------
+# Node-sum servo in the model
+# ----------------------------------------------------------------------------
+
+PARAMETERS = model.ROOT / "tests" / "cases" / "model_tt.par"
+HOLD_S = 3e-3
+
+
+def typical_values():
+    values = {}
+    for line in PARAMETERS.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    """The model with a 20 pA inflow into each node, about that at fast."""
+    values = dict(typical_values(), leak3_p=20.0, leak6_p=20.5, leak3_n=20.0, leak6_n=20.5)
+    return model.Model(tmp_path_factory.mktemp("servo"), values)
+
+
+def held_events(core, **changes):
+    """Event times (s) while the input is held HOLD_S at the centre of its window."""
+    saved = core.values
+    core.values = dict(saved, **changes)
+    try:
+        points, _ = model.window_centre(core, 0.0, "approach")
+        start, centre = points[-1]
+        times, _ = core.run("hold", model.pwl(points + [(start + HOLD_S, centre)]), (start + HOLD_S) * 1e9)
+    finally:
+        core.values = saved
+    return times[(times >= start + 1e-6) & (times < start + HOLD_S)]
+
+
+def test_servo_holds_a_leaking_input_without_events(core):
+    assert len(held_events(core)) == 0
+
+
+def test_leak_fires_a_held_input_without_the_servo(core):
+    assert len(held_events(core, servo_hz=0.0)) > 0
+
+
+def test_sinks_only_sink(core):
+    # the sum's target 0.1 V up leaves the sinks at zero, as with no servo
+    fired = held_events(core, servo_offset=0.1)
+    assert len(fired) > 0
+    assert fired[0] == pytest.approx(held_events(core, servo_hz=0.0)[0])
+
+
+def test_missing_servo_parameter_fails(core):
+    saved = core.values
+    core.values = {name: value for name, value in saved.items() if name != "servo_hz"}
+    try:
+        with pytest.raises(model.RunFailed):
+            core.run("missing", "pwl\n0 0\n", 1e3)
+    finally:
+        core.values = saved
+    assert "holds 43 of 44 parameters" in (core.folder / "missing.log").read_text()
