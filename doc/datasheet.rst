@@ -166,11 +166,36 @@ the array and the comparators from their layouts, the rest schematic.
      - 1.60 mV (tt)
      - extracted
      - pair, CI
-   * - current into each node X, converter idle
+   * - net current into each node X, servo working, nodes tied together
      - 10 pA
-     - 4.5 / 1.4 / 20.7 pA (not met at fast)
+     - 0.002 / 0.002 / 0.002 pA
      - extracted
      - nodecurrent, CI
+   * - difference of the two nodes' net currents, servo working
+     - within 0.5 pA
+     - 0.004 / 0.004 / 0.003 pA
+     - extracted
+     - nodecurrent, CI
+   * - current into each node X with the servo's sinks at their floor
+     -
+     - 4.59 / 1.64 / 14.34 pA
+     - extracted
+     - leakage, CI
+   * - node sum less V_H + V_L, settled with no events
+     - within 1 mV
+     - 0.23 / 0.32 / 0.18 mV
+     - extracted
+     - cmservo, CI
+   * - phase margin of the node-sum servo, and its unity crossing
+     - at least 60 degrees
+     - 79.5 / 82.4 / 69.7 degrees at 5.6 / 2.7 / 11.0 kHz
+     - extracted
+     - cmservo, CI
+   * - comparator tail current
+     - at most 2.72 uA at fast
+     - 2.27 / 2.16 / 2.15 uA
+     - schematic
+     - tailcurrent, CI
    * - events in 20 us of 25 MHz, 30 mV VDD ripple
      - 0
      - 0 / 0 / 0
@@ -302,8 +327,17 @@ The blocks are hand-written SPICE subcircuits in ip/, one a file.
        reset of stage1, stage2 and stage3, 24 devices
      - delay 45 / 59 / 40 ns, offset within 0.01 mV, 2.7 uA at tt
    * - bias
-     - weak-inversion beta multiplier, rhigh and rppd, capacitive start-up
-     - 204 / 134 / 394 nA
+     - threshold-referenced: a follower holds an rhigh and rppd string at the
+       gate voltage of the unit that defines VBN; capacitive start-up that
+       lifts the follower's gate; VBN's unit fed 1.2 times VBP's
+     - comparator tail 2.27 / 2.16 / 2.15 uA
+   * - cmservo
+     - four NMOS pairs crossed between each node and V_L and V_H; two gain
+       stages on cross-coupled PMOS loads onto the sinks' gates; an
+       integrator that trims the gates' level; a source level of a PMOS
+       diode less an NMOS threshold; four 0.15/10 um NMOS in series as each
+       node's sink, the node on its drain; 47 devices and a 1 pF MIM
+     - 0.29 / 0.21 / 0.37 uA; sum error 0.23 / 0.32 / 0.18 mV
    * - decoder
      - 94 devices: NAND event latch, NOR direction latch, four biased delay
        cells, one precharge line per direction for both halves
@@ -340,50 +374,56 @@ the window measured at slow grew from 1.71 to 1.96 steps. The triangle and
 ripple benches start from the operating point with the supply up and release
 RESET_N after 0.5 us, the settled case, and V_M is set for that case.
 
-7.3 Held input
---------------
+7.3 Node sum and held input
+---------------------------
 
-Leakage into the nodes raises their sum, and the window of X_P - X_N narrows
-by twice that rise. A held input that stopped a fraction f of the half window
-away from its centre therefore gives its first event after about
-(1 - f) W C / (4 I), with W the window at the nodes, C about 1.1 pF on each
-node and I the current into each node. The table gives this estimate for the
-node currents and windows above. It is an estimate from the measured figures,
-not a simulated hold. The hold record at fast (make hold at commit fabe8c5,
-extracted) held the input at its window centre for 300 us. Each node drifted
-by 20.9 uV/us, the first event came 156 us into the hold, close to the
-estimate, and 187 events per ms followed it. After the first event the
-window has collapsed, and the held input keeps firing at a rate set by the
-leakage. The model holds the input 8 ms at the window centre at every corner
-(section 8.2) and gives its first event after 776 / 2857 / 104 us, close to
-the estimate at tt and slow. At fast it comes earlier, because the node sum
-has already risen during the 1 mV/us approach that finds the centre, about
-50 us with only a few events to pull it back, and stands 1.9 mV above
-V_H + V_L when the hold starts.
+Gate current of the comparators' input devices and of the switches flows into
+both nodes X, 4.6 / 1.6 / 14.3 pA each at tt / slow / fast (leakage bench,
+CI), and nothing but the events would pull their sum back. Block cmservo
+holds the sum at V_H + V_L, the level at which the events also hold it, and
+sinks an equal current from both nodes, so X_P - X_N is untouched. Four NMOS
+pairs compare each node with V_L and with V_H. A pair whose inputs stand
+45 mV apart is odd about that point, so their summed currents balance at
+exactly X_P + X_N = V_H + V_L whatever X_P - X_N is. Two gain stages on
+cross-coupled PMOS loads drive the sinks' gates at the level of an NMOS
+diode, which follows the level the sinks need over the corners, and an
+integrator trims that level, so the sum's static error is the offsets of the
+sense and of the integrator. Each node is the drain of its sink, four
+0.15/10 um NMOS in series whose sources sit at about 0.15 V, so the sink adds
+no conductance of its own to the node. While RESET_N is low the sinks' gates
+are held at VSS, and after the release the loop acquires from above.
+
+The table gives the servo's figures (cmservo, nodecurrent and tailcurrent
+benches, CI). The loop is opened at the sinks' gates around its settled
+state for the .ac run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Current into each node
-     - Window at the nodes
-     - First event, input at the centre
-     - First event, input half way to an edge
-   * - tt
-     - 4.5 pA
-     - 13.5 mV
-     - about 0.8 ms
-     - about 0.4 ms
-   * - slow
-     - 1.4 pA
-     - 13.8 mV
-     - about 2.7 ms
-     - about 1.4 ms
-   * - fast
-     - 20.7 pA
-     - 13.0 mV
-     - about 0.17 ms
-     - about 0.09 ms
+   * - Figure
+     - tt / slow / fast
+   * - node sum less V_H + V_L, settled
+     - 0.23 / 0.32 / 0.18 mV
+   * - sinks' gate and source levels
+     - 0.160 and 0.148 / 0.218 and 0.128 / 0.060 and 0.173 V
+   * - phase margin and unity crossing
+     - 79.5 / 82.4 / 69.7 degrees at 5.6 / 2.7 / 11.0 kHz
+   * - supply current of the servo
+     - 294 / 212 / 369 nA
+   * - difference of the nodes' net currents
+     - 0.004 / 0.004 / 0.003 pA
+   * - node conductance with the servo working
+     - 41 / 1.1 / 183 pS
+
+With the sum held, a held input no longer fires: the model holds the input
+8 ms at the window centre with no event at any corner (section 8.2). What is
+left is the difference of the two nodes' net currents, which X_P - X_N settles
+at over the node conductance. Over mismatch the two sinks, about 6 um2 each,
+differ by far more than the servo can stand: X_P - X_N settles anywhere from
+-34 to +34 mV at tt over the mismatch samples that ran (nodecurrent bench,
+30 samples at tt, a run outside CI), past the half window, so an untrimmed
+part's held input fires and walks (section 9). The node conductance at slow
+is at the edge of what the bench resolves.
 
 7.4 Mismatch
 ------------
@@ -526,7 +566,14 @@ runs from a supply of its own and its power is not in the figure.
 The real-number model (model/seacross_model.sv) follows the plan's equations
 with the parameters that the block benches give at the same corner. Each
 node moves with its half of the sensor input by g, or by g / (1 - k) while
-S1 is open, and by its own current I(x) over its capacitance C_X. A
+S1 is open, and by its own current I(x) less the servo's sink current
+i_s over its capacitance C_X. The servo takes the mean of the two nodes'
+currents plus w C e / 2, where e is the node sum less V_H + V_L and the
+servo's measured offset, and w is 2 pi times its measured unity crossing, so
+the sum returns to its set level at the loop's rate; i_s never goes below
+zero or above four times the larger node current, and it is zero while
+RESET_N is low. The measured difference of the nodes' net currents is added
+to node P and taken from node N, half each. A
 comparator fires a delay after its node crosses its threshold, and the delay
 is read from the measured trip times on ramps of the node's slope at the
 crossing. The decoder opens S1, precharges the plates and closes S1 at the
@@ -562,7 +609,12 @@ The table lists where each parameter comes from.
      - decoder, from the comparator edge to the strobe, S1 opening and
        closing, RST release and the strobe's end
    * - node current I(x)
-     - nodecurrent, linear through the currents 3 and 6 mV below V_REF
+     - leakage, linear through the currents 3 and 6 mV below V_REF with the
+       servo's sinks at their floor
+   * - servo: sum's offset, loop crossing
+     - cmservo (sum_error_mv, crossing_hz)
+   * - servo: difference of the nodes' net currents
+     - nodecurrent (diff_pa)
    * - charge error per event
      - noise (.noise, an estimate), k times the plate's kT/C noise and k
        (1 - k) times the series charge noise left when S1 opens

@@ -739,3 +739,30 @@ a millisecond and the current to well under 1 pA. The servo and
 node-current benches therefore take their figures from the end of a
 transient, with the nodes held at V_M through bench switches for the
 operating point only.
+
+7.6 Node sinks matched by size alone
+------------------------------------
+
+X_P - X_N settles at the two sinks' difference current over the node
+conductance, and that is the sinks' relative mismatch times about 150 mV.
+Each sink is four 0.15/10 um NMOS in series, about 6 um2, which puts
+X_P - X_N anywhere from -34 to +34 mV at tt over mismatch (nodecurrent
+bench, 30 samples at tt, before the commit that added the servo), against a
+fifth of the half window, 1.4 mV. The sinks cannot simply grow: their W/L
+must stay near 0.004 for their gates to reach the fast corner's level above
+VSS, and at that ratio an area of a few hundred square micrometres takes
+dozens of series devices. This is the first attempt on the row
+node_offset_mismatch. The next is to swap the two sinks between the nodes
+faster than the node's time constant, which needs a slow clock in the
+servo, or to trim them.
+
+7.7 Sense tails
+---------------
+
+The node sum's error spreads by about 3 mV sigma over mismatch at tt against
+a budget of 1 mV (nodecurrent bench, 30 samples, before the commit that
+added the servo). Each sense pair has a tail of its own, and a pair whose
+inputs stand 45 mV apart turns a tail's relative error into about 58 mV of
+the sum per unit, so the four 0.3/10 um NMOS tails, about 4.5 % sigma each,
+dominate. This is the first attempt on the row servo_sum_sigma. Larger
+tails, at the same current density, are next.
