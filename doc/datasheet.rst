@@ -12,14 +12,15 @@ on the half that fired and to V_H on the other, so both nodes step back by
 about half an LSB and stay within a few millivolts of V_REF. Two
 continuous-time comparators watch the nodes against V_REF, a self-timed
 decoder sequences the switches, and the strobes EV_UP and EV_DN mark each
-event. The counter and timer logic, on the kit's standard cells, turns the
+event. A common-mode servo holds the sum of the two nodes at V_H + V_L
+against the gate current that flows into them (section 7.3). The counter and timer logic, on the kit's standard cells, turns the
 strobes into an up/down code and the interval between records (section
 7.5). The charge-sharing array and the comparators are drawn, and every
 converter and comparator figure below comes from their extracted netlists
-(capacitance only), with the bias and the decoder as schematics with
-estimated wire loads. The model figures of section 8 come from the
+(capacitance only), with the bias, the servo and the decoder as schematics
+with estimated wire loads. The model figures of section 8 come from the
 real-number model with the parameters of the block benches at the same
-corner. Figures marked CI come from the clean-clone CI run of commit 1f49dfd,
+corner. Figures marked CI come from the clean-clone CI run of commit 411566a,
 and the recorded runs name their own commit (doc/records/).
 
 2. Ports
@@ -108,37 +109,37 @@ the array and the comparators from their layouts, the rest schematic.
      - triangle, CI
    * - injected step spread
      - 0.2 LSB
-     - 0.0058 / 0.0109 / 0.0054 LSB
+     - 0.0062 / 0.0122 / 0.0065 LSB
      - extracted
      - triangle, CI
    * - mean step at 20 mV/us
      - 10.0 to 11.2 mV
-     - 10.99 / 10.95 / 11.04 mV
+     - 10.95 / 10.87 / 11.09 mV
      - extracted
      - triangle, CI
    * - mean up and down steps at 20 mV/us
      -
-     - 10.970 and 11.002 / 10.939 and 10.967 / 11.025 and 11.057 mV
+     - 10.945 and 10.963 / 10.858 and 10.882 / 11.079 and 11.094 mV
      - extracted
      - triangle, CI
    * - window of X_P - X_N
      - 1 to 2 steps
-     - 1.49 / 1.51 / 1.45 steps (16.4 / 16.5 / 16.0 mV)
+     - 1.65 / 1.65 / 1.70 steps (18.1 / 18.0 / 18.9 mV)
      - extracted
      - triangle, CI
    * - node gain g
      -
-     - 0.83 / 0.84 / 0.81
+     - 0.76 / 0.77 / 0.74
      - extracted
      - triangle, CI
    * - largest differential disturbance on the sensor pins in an event
      -
-     - 25.4 / 17.4 / 26.1 mV
+     - 18.6 / 13.2 / 19.2 mV
      - extracted
      - triangle, CI
    * - RST release after the non-firing node returns below V_REF
      - at least 10 ns
-     - 28.2 / 35.1 / 22.2 ns
+     - 25.7 / 24.8 / 40.3 ns
      - extracted
      - triangle, CI
    * - full-scale code return and span
@@ -148,22 +149,22 @@ the array and the comparators from their layouts, the rest schematic.
      - make fullscale at b44393c
    * - comparator delay at 10 mV overdrive
      - 80 ns
-     - 44.9 / 58.0 / 39.7 ns
+     - 44.2 / 49.6 / 48.8 ns
      - extracted
      - comparator, CI
    * - comparator trip on a 9 mV/us ramp
      - 80 ns (tt), 120 ns
-     - 109.3 / 145.5 / 90.9 ns (not met)
+     - 106.9 / 118.7 / 115.7 ns (not met at tt)
      - extracted
      - comparator, CI
    * - comparator systematic offset
      - 0.3 mV
-     - 0.000 / -0.002 / 0.000 mV
+     - 0.002 / 0.006 / -0.002 mV
      - extracted
      - comparator, CI
    * - threshold-difference sigma, 30 samples
      - 2 mV
-     - 1.60 mV (tt)
+     - 1.47 mV (tt)
      - extracted
      - pair, CI
    * - net current into each node X, servo working, nodes tied together
@@ -193,7 +194,7 @@ the array and the comparators from their layouts, the rest schematic.
      - cmservo, CI
    * - comparator tail current
      - at most 2.72 uA at fast
-     - 2.27 / 2.16 / 2.15 uA
+     - 2.15 uA at fast (2.27 and 2.16 uA at tt and slow, runs outside CI)
      - schematic
      - tailcurrent, CI
    * - events in 20 us of 25 MHz, 30 mV VDD ripple
@@ -203,12 +204,12 @@ the array and the comparators from their layouts, the rest schematic.
      - ripple, CI
    * - static power of the whole IP, logic clocked at 10 MHz, no events
      - 15 uW
-     - 12.04 uW (tt)
+     - 12.76 uW (tt)
      - core extracted, logic routed
      - idle, CI
    * - static power, core alone and logic alone
      -
-     - 7.11 and 4.93 uW (tt)
+     - 7.82 and 4.93 uW (tt)
      - core extracted, logic routed
      - idle, CI
    * - failed checks of the counter and timer's testbench
@@ -233,17 +234,17 @@ the array and the comparators from their layouts, the rest schematic.
      - flow, CI
    * - bias current 20 us after a 1 us or 1 ms ramp
      - 100 nA
-     - 203.6 / 133.7 / 393.5 nA
+     - 206.7 / 195.6 / 198.4 nA
      - schematic
      - startup, CI
    * - bias settling after a 1 us ramp
      - 20 us
-     - 3.5 / 4.4 / 2.5 us
+     - 3.1 / 3.4 / 2.4 us
      - schematic
      - startup, CI
    * - start-up DEC events, then events from 5 to 25 us
      - at least 1, then 0
-     - 7, 0 / 7, 0 / 7, 0
+     - 7, 0 / 8, 0 / 8, 0
      - extracted
      - release, CI
    * - events after input steps of 1.5, 2.5 and 3.5 LSB
@@ -276,7 +277,7 @@ The array and the comparator are drawn by KLayout scripts in layout/ from the
 kit's PCells, with their own wiring. Each has an analog sign-off
 configuration of its own (signoff/csarray.toml, signoff/comparator.toml),
 which passes the kit's DRC with no error and matches its schematic in LVS.
-The table gives the figures of the clean-clone CI run of commit 1f49dfd.
+The table gives the figures of the clean-clone CI run of commit 411566a.
 
 .. list-table::
    :header-rows: 1
@@ -320,17 +321,17 @@ The blocks are hand-written SPICE subcircuits in ip/, one a file.
    * - csarray
      - nine 100 fF input units and a 90 fF injection unit a half, minimum
        transmission gates for S1 to S3, 12 devices
-     - node gain 0.83 (tt), share ratio about 0.09
+     - node gain 0.76 (tt) with the servo's load, share ratio about 0.08
    * - comparator
      - PMOS pair (27 um2 each), NMOS mirror, a gain-limiting stack of four
        10 um devices, replica-biased second and third stages, two inverters,
        reset of stage1, stage2 and stage3, 24 devices
-     - delay 45 / 59 / 40 ns, offset within 0.01 mV, 2.7 uA at tt
+     - delay 44 / 50 / 49 ns, offset within 0.01 mV, 2.9 uA at tt
    * - bias
      - threshold-referenced: a follower holds an rhigh and rppd string at the
        gate voltage of the unit that defines VBN; capacitive start-up that
        lifts the follower's gate; VBN's unit fed 1.2 times VBP's
-     - comparator tail 2.27 / 2.16 / 2.15 uA
+     - comparator tail 2.15 uA at fast (CI), 2.27 and 2.16 uA at tt and slow
    * - cmservo
      - four NMOS pairs crossed between each node and V_L and V_H; two gain
        stages on cross-coupled PMOS loads onto the sinks' gates; an
@@ -341,12 +342,13 @@ The blocks are hand-written SPICE subcircuits in ip/, one a file.
    * - decoder
      - 94 devices: NAND event latch, NOR direction latch, four biased delay
        cells, one precharge line per direction for both halves
-     - loop 35 / 48 / 28 ns, gaps of 4.2 ns or more, strobe 67 / 88 / 54 ns
+     - loop 32 / 36 / 46 ns, gaps of 6.0 ns or more, strobe 61 / 65 / 90 ns
 
-The loop figure runs from the rising comparator output to S1 closing. The
-decoder draws 1.8 / 1.2 / 72 nA at rest and 429 / 335 / 649 fC per event
-(decoder bench, CI). At fast process, 100 C and 1.08 V its precharge is
-11.0 ns, its RST hold 20.2 ns and its strobe 40.4 ns (decoder bench, CI).
+The loop figure runs from the rising comparator output to S1 closing (decoder
+bench, CI). At fast process, 100 C and 1.08 V its precharge is 17.9 ns, its
+RST hold 32.3 ns and its strobe 66.1 ns. Since the bias holds its current
+near the typical value at every corner, fast process at 1.32 V gives the
+longest strobe, because the delay cells' ramps start at VDD.
 
 7. Operation
 ============
@@ -367,7 +369,7 @@ so the loop catches up with a fast input.
 
 While RESET_N is low, S1 and PRE_UP are closed, so X_P sits at V_L and X_N at
 V_H, and both comparators are held reset. After RESET_N rises, DEC fires a few
-times (seven at every corner) until the nodes are inside a window. The logic
+times (seven at tt, eight at slow and fast) until the nodes are inside a window. The logic
 must ignore events for 5 us after RESET_N rises. RESET_N should rise once the
 bias has settled. Released 1 us earlier, at 3 us after a 1 us supply ramp,
 the window measured at slow grew from 1.71 to 1.96 steps. The triangle and
@@ -420,10 +422,10 @@ With the sum held, a held input no longer fires: the model holds the input
 left is the difference of the two nodes' net currents, which X_P - X_N settles
 at over the node conductance. Over mismatch the two sinks, about 6 um2 each,
 differ by far more than the servo can stand: X_P - X_N settles anywhere from
--34 to +34 mV at tt over the mismatch samples that ran (nodecurrent bench,
-30 samples at tt, a run outside CI), past the half window, so an untrimmed
-part's held input fires and walks (section 9). The node conductance at slow
-is at the edge of what the bench resolves.
+-15 to +23 mV at tt and -16 to +19 mV at slow over the mismatch samples that
+ran (nodecurrent bench, 30 samples each, CI), past the half window, so an
+untrimmed part's held input fires and walks (section 9). The node
+conductance at slow is at the edge of what the bench resolves.
 
 7.4 Mismatch
 ------------
@@ -637,7 +639,8 @@ The table gives the model's figures. Each run starts at the centre of a
 window found from a DEC and two INC on a 1 mV/us approach, except the SNDR
 records, which start from the reset. The cases are the plan review's (doc/
 design_review.rst). Figures come from the model and modelcases benches of
-the clean-clone CI run of commit 7f85886, on the extracted core.
+the clean-clone CI run of commit 411566a, on the extracted core, with the
+node-sum servo in the model.
 
 .. list-table::
    :header-rows: 1
@@ -647,72 +650,72 @@ the clean-clone CI run of commit 7f85886, on the extracted core.
      - tt / slow / fast
    * - event time against the transistor triangle, largest difference
      - 50 ns
-     - 25.8 / 31.8 / 17.2 ns
+     - 67.1 / 63.2 / 61.4 ns (not met)
    * - SNDR, 1.1 kHz full scale
      - 44 dB (48 dB stretch)
-     - 53.3 / 53.7 / 20.9 dB (not met at fast)
+     - 55.5 / 52.9 / 54.5 dB
    * - SNDR, 10.5 kHz full scale
      - 42 dB (stretch)
-     - 43.2 / 43.8 / 42.9 dB
+     - 45.9 / 45.4 / 45.5 dB
    * - SNDR, 1.1 kHz, no charge noise
      -
-     - 58.3 / 57.2 / 20.8 dB
+     - 59.9 / 56.1 / 65.3 dB
    * - SNDR, 1.1 kHz, worst and mean of ten noise seeds
      - 44 dB
-     - 51.2 and 53.0 / 52.2 and 53.4 / 20.5 and 20.9 dB (not met at fast)
+     - 52.3 and 54.2 / 52.2 and 53.0 / 52.8 and 54.8 dB
    * - SNDR, 1.1 kHz, node current raised by half
      - 44 dB
-     - 53.4 / 53.5 / 21.9 dB (not met at fast)
+     - 56.0 / 53.2 / 54.5 dB
    * - SNDR, 112.5 Hz full scale
      - 44 dB
-     - 4.7 / 53.6 / 9.5 dB (not met at tt and fast)
+     - 68.5 / 63.7 / 66.1 dB
    * - code after ten 1.1 kHz cycles, thresholds 6 mV apart
      - 0
-     - -162 / -161 / -179 (not met)
+     - -161 / -158 / -165 (not met)
    * - code after five sawtooth cycles, 1 mV/us up, 20 mV/us down
      - 0
-     - 20 / 21 / 25 (not met)
+     - 16 / 19 / 14 (not met)
    * - events while held 8 ms at the window centre
      - 0
-     - 273 / 56 / 1535 (not met)
-   * - first event of that hold
-     -
-     - 776 / 2857 / 104 us
+     - 0 / 0 / 0
    * - code after 10 LSB up at 0.2 LSB/ms and back at 20 mV/us
      - 0
-     - -9 / 3 / -10 (not met)
+     - 0 / 1 / -9 (not met at slow and fast)
    * - codes spanned from a reset at -740 mV to +740 mV
      - 132 to 148
-     - 135 / 135 / 134
+     - 135 / 137 / 134
    * - code after that sweep and back
      - 0
-     - 1 / 1 / 1 (not met)
+     - 2 / 2 / 1 (not met)
    * - charge error per event and node, 1 sigma (estimate)
      -
-     - 27.1 / 24.2 / 32.2 uV
+     - 24.9 / 22.4 / 29.5 uV
    * - node time constant C_X / G, shortest of the two nodes
      -
-     - 31.6 / 67.5 / 6.5 ms
+     - 20.5 / 66.0 / 2.3 ms
    * - slowest input that reaches a window edge, W / (2 g tau)
      -
-     - 0.25 / 0.12 / 1.25 mV/ms
+     - 0.43 / 0.13 / 3.9 mV/ms
 
-The fast corner's SNDR falls off a cliff, as the plan's event model
-foresaw. Between the sparse events near the sine's peaks the 20.7 pA into
-each node raises the node sum, the window closes, and INC and DEC chatter in
-pairs that the polynomial reconstruction turns into spikes. The 112.5 Hz
-sine shows the same at tt. Holding the node sum is the work of the
-common-mode servo, which is not built yet. A slower input than the last
-row's is drawn back towards the window centre by the node conductance and
-never fires.
+With the node sum held by the servo the 1.1 kHz SNDR holds above 52 dB at
+every corner, a held input gives no event in 8 ms, and the 112.5 Hz sine
+converts. The slow excursion still misses at fast: the node conductance,
+which the servo leaves alone because it acts on X_P - X_N as well, pulls
+X_P - X_N back towards the window centre before the slow climb reaches an
+edge, so the climb gives no event and the fast return then counts ten. The
+model takes the conductance from the leakage bench, with the servo's sinks
+at their floor (0.49 nS a node at fast), against 0.18 nS from the
+nodecurrent bench with the servo working, so the model's figure at fast is
+on the pessimistic side.
 
-The code walks by about one code on every full-scale cycle, up and down at
-20 mV/us, at every corner. The halves' share ratios differ by 0.26 % on the
-drawn array (0.091840 and 0.092083 at tt), so the node sum settles about
-0.26 mV higher in up events than in down events, and the down steps come out
-0.26 % larger. The recorded full-scale sweep on the transistors ends one code
-high for the same reason (section 4). The 1.1 kHz records walk by about 0.5
-codes per cycle as well, which the window's DC bins mostly take up.
+The code walks by one or two codes after a full-scale sweep up and down at
+20 mV/us, at every corner. The halves' share ratios differ on the drawn
+array, so the node sum settles higher in up events than in down events, and
+the down steps come out larger. The recorded full-scale sweep on the
+transistors ends one code high for the same reason (section 4). The model's
+event times part from the transistors' by more than 50 ns with the servo in
+the core: the model's window is 1.63 steps at fast against the transistors'
+1.70, so it misses part of the servo's load on the nodes.
 
 8.3 What the model leaves out
 -----------------------------
@@ -741,30 +744,36 @@ The transistors show the effects below, which the model does not carry.
 
 The items below are known and listed as open in the sign-off.
 
-* About 21 pA flows into each node X at fast, mostly the gate current of the
-  input device, against a budget of 10 pA, so a held input at fast fires
-  after about 0.1 to 0.2 ms and then keeps firing in INC and DEC pairs. The
-  model's 1.1 kHz full-scale SNDR at fast is 20.9 dB against 44 dB for the
-  same reason (section 8.2), and at tt a 112.5 Hz sine and a held input
-  chatter as well. Nothing but the events restores the node sum, until a
-  common-mode servo holds it.
+* The two node sinks of the servo are matched by size alone, about 6 um2
+  each, so over mismatch X_P - X_N settles anywhere from -15 to +23 mV at tt
+  and -16 to +19 mV at slow (nodecurrent bench over mismatch, CI), past the
+  half window of about 9 mV. An untrimmed part's held input then fires and
+  walks. Swapping the sinks between the nodes, or a trim, is the next step.
+* The servo holds the node sum within 0.3 mV without mismatch, but its sense
+  tails' mismatch spreads that by 3.2 mV sigma at tt (nodecurrent bench over
+  mismatch, CI), against a budget of 1 mV, which moves the window by about
+  0.6 step sigma.
 * The node conductance draws X_P - X_N back to the window centre with a
-  time constant of 6.5 ms at fast and 32 ms at tt, so inputs slower than
-  about 1.25 mV/ms at fast and 0.25 mV/ms at tt give no event (section 8.2).
+  time constant of about 2.3 ms at fast and 21 ms at tt in the model, so
+  inputs slower than about 3.9 mV/ms at fast and 0.43 mV/ms at tt give no
+  event (section 8.2). The servo does not remove it, and a thick-oxide input
+  pair, beyond the specification's devices, is its remedy.
 * Up and down steps scale with the threshold of the comparator that fired, so
   a threshold difference makes the code walk on repeated full-scale cycles,
   by about 16 codes a cycle for 6 mV in the model (section 8.2). Without
   mismatch, the recorded full-scale sweep at tt still ends one code high,
-  and the model ends one code high at every corner, because the halves'
-  share ratios differ by 0.26 % and the node sum settles higher in up
-  events than in down events.
+  and the model one or two codes high, because the halves' share ratios
+  differ and the node sum settles higher in up events than in down events.
 * The step grows with the input slope through the loop delay, so a slow rise
-  and a fast fall of many levels end off by a few codes, about four a
+  and a fast fall of many levels end off by a few codes, about three a
   full-scale sawtooth cycle of 1 mV/us up and 20 mV/us down in the model
   (section 8.2).
-* The comparator's trip on a 9 mV/us ramp is 109 ns at tt and 146 ns at slow,
-  over the budget of 80 ns and 120 ns.
+* The comparator's trip on a 9 mV/us ramp is 107 ns at tt, over the budget
+  of 80 ns.
+* The bias follows the MOS corner with its resistors, and where the two
+  corners part the decoder's strobe, its RST hold and the tail current leave
+  their rows (make crossings, outside CI).
 * The untrimmed yield of the 24-level triangle over mismatch is 9 of 30
-  samples at tt, because the comparators' threshold difference parts the up
-  and down steps. Offset calibration at start-up, later work, is needed for
-  an exact count.
+  samples at tt (a record made before the servo and the new bias), because
+  the comparators' threshold difference parts the up and down steps. Offset
+  calibration at start-up, later work, is needed for an exact count.

@@ -42,8 +42,10 @@ into node X follows the device current, which doubled the node current at
 fast. The bias is now threshold-referenced: a follower holds the resistor at
 the gate voltage of the unit that defines VBN, and VBN falls by about a third
 from tt to fast as the rhigh and rppd string nearly does. The comparator tail
-is 2.27 / 2.16 / 2.15 uA at tt / slow / fast (tailcurrent bench) and the node
-current at fast fell from 20.7 to 12.6 pA without the servo.
+is 2.27 / 2.16 / 2.15 uA at tt / slow / fast (tailcurrent bench, runs outside
+CI, and 2.15 uA at fast in the clean-clone CI run of commit 411566a), and
+the node current at fast fell from 20.7 to 12.6 pA without the servo (a
+node-current run outside CI).
 
 1.5 Kick on VBP latched the threshold-referenced core
 -----------------------------------------------------
@@ -746,9 +748,9 @@ operating point only.
 X_P - X_N settles at the two sinks' difference current over the node
 conductance, and that is the sinks' relative mismatch times about 150 mV.
 Each sink is four 0.15/10 um NMOS in series, about 6 um2, which puts
-X_P - X_N anywhere from -34 to +34 mV at tt over mismatch (nodecurrent
-bench, 30 samples at tt, before the commit that added the servo), against a
-fifth of the half window, 1.4 mV. The sinks cannot simply grow: their W/L
+X_P - X_N anywhere from -15 to +23 mV at tt and -16 to +19 mV at slow over
+mismatch (nodecurrent bench, 30 samples each, clean-clone CI run of commit
+411566a), against a fifth of the half window, 1.4 mV. The sinks cannot simply grow: their W/L
 must stay near 0.004 for their gates to reach the fast corner's level above
 VSS, and at that ratio an area of a few hundred square micrometres takes
 dozens of series devices. This is the first attempt on the row
@@ -759,9 +761,9 @@ servo, or to trim them.
 7.7 Sense tails
 ---------------
 
-The node sum's error spreads by about 3 mV sigma over mismatch at tt against
-a budget of 1 mV (nodecurrent bench, 30 samples, before the commit that
-added the servo). Each sense pair has a tail of its own, and a pair whose
+The node sum's error spreads by 3.2 mV sigma over mismatch at tt against a
+budget of 1 mV (nodecurrent bench, 28 of 30 samples, clean-clone CI run of
+commit 411566a). Each sense pair has a tail of its own, and a pair whose
 inputs stand 45 mV apart turns a tail's relative error into about 58 mV of
 the sum per unit, so the four 0.3/10 um NMOS tails, about 4.5 % sigma each,
 dominate. This is the first attempt on the row servo_sum_sigma. Larger

@@ -33,12 +33,16 @@ the bias and the decoder as schematics.
    * - crossings.txt
      - make crossings
      - ss_cold_high, ff_hot_low, ff_passives_wcs, ss_passives_bcs
-     - bc52c1f
-     - 12 min
-     - every block row met but the comparator's ramp trip (151 ns at slow
-       process, 0 C and 1.32 V, 90 to 111 ns at the others) and the node
-       current at fast process, 100 C and 1.08 V (18.8 pA), both open at the
-       CI corners too
+     - 411566a
+     - 26 min
+     - bias, comparator, decoder, tailcurrent, leakage, nodecurrent and
+       cmservo benches: the threshold-referenced bias follows the MOS corner
+       with its resistors, so where the two part the decoder's strobe
+       (108.7 ns with ff devices and wcs passives, 36.7 ns with ss devices
+       and bcs passives), the RST hold (17.7 ns with ss and bcs), the tail
+       current (3.63 uA with ss and bcs) and the ramp trip (121.4 and
+       122.8 ns) leave their rows; the servo's figures hold, and its
+       mismatch rows miss as at the CI corners (on the pending list)
    * - hold.txt
      - make hold
      - fast
