@@ -29,7 +29,7 @@ xsa4   xside   XN      tail4   VSS    sg13_lv_nmos w=4u    l=8u    ng=1  $ same 
 xsb4   rside   VL      tail4   VSS    sg13_lv_nmos w=4u    l=8u    ng=1  $ same as xsa1
 
 * tails
-xt1    tail1   VBN     VSS     VSS    sg13_lv_nmos w=0.3u  l=10u   ng=1  $ about 0.03 of a bias unit
+xt1    tail1   VBN     VSS     VSS    sg13_lv_nmos w=0.3u  l=10u   ng=1  $ 0.12 of a bias unit
 xt2    tail2   VBN     VSS     VSS    sg13_lv_nmos w=0.3u  l=10u   ng=1  $ same as xt1
 xt3    tail3   VBN     VSS     VSS    sg13_lv_nmos w=0.3u  l=10u   ng=1  $ same as xt1
 xt4    tail4   VBN     VSS     VSS    sg13_lv_nmos w=0.3u  l=10u   ng=1  $ same as xt1
