@@ -364,6 +364,13 @@ later, after the non-firing node has settled below its threshold. A
 comparator whose node is still past V_REF fires again after its own delay,
 so the loop catches up with a fast input.
 
+Because the window is wider than a step (W steps, section 4), the code is
+hysteretic: the code of a held input depends on the direction of its last
+event. An excursion that crosses a level and comes back returns one code away
+from its start if it started more than (1 - W/2) step from its window's
+centre, on the side it moved towards; an excursion from a window's centre
+returns exactly.
+
 7.2 Start-up
 ------------
 
@@ -630,7 +637,10 @@ record from 2 ms after a start at the sine's zero crossing is windowed by a
 4-term Blackman-Harris window. The signal is the fundamental's bin plus and
 minus four, DC and its four bins are left out, and every other bin up to
 Nyquist counts as noise and distortion. 1.1 kHz and 10.5 kHz fall on bins
-88 and 840.
+88 and 840. The event times are the model's exact ones, not the logic's 10 MHz
+records, whose 100 ns interval counts and latency of 2 to 6 clock periods
+after the strobe make a reconstruction from them miss the 42 dB stretch row
+at 10.5 kHz.
 
 8.2 Figures
 -----------

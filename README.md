@@ -79,7 +79,7 @@ times below. Three figures in one cell are tt / slow / fast.
 | 24-level triangle over mismatch, untrimmed (project) | 24 / 24 events, code return 0, window 1 to 2 | 9 of 30 samples, not met | tt, extracted | triangle | make mismatch at fabe8c5 |
 | held input at the window centre (record) | | first event after 156 us, then 187 per ms | fast, extracted | hold | make hold at fabe8c5 |
 | SNDR, 1.1 kHz full scale | at least 44 dB (48 stretch) | 55.5 / 52.9 / 54.5 dB | every, model | model | CI |
-| SNDR, 10.5 kHz full scale (stretch) | at least 42 dB | 45.9 / 45.4 / 45.5 dB | every, model | model | CI |
+| SNDR, 10.5 kHz full scale (stretch) | at least 42 dB | 45.9 / 45.4 / 45.5 dB from the model's exact event times, not the logic's records | every, model | model | CI |
 | model against transistor event times on the triangle | at most 50 ns | 67.1 / 63.2 / 61.4 ns, not met | every, model and extracted | model | CI |
 | SNDR with the node current raised by half (project) | at least 44 dB | 56.0 / 53.2 / 54.5 dB | every, model | modelcases | CI |
 | worst SNDR over ten noise seeds (project) | at least 44 dB | 52.3 / 52.2 / 52.8 dB | every, model | modelcases | CI |
