@@ -232,6 +232,9 @@ first and last file that each run wrote in its folder.
 
 The CI run of 411566a took 37.0 minutes of wall time against the 45 allowed
 and the 30 aimed at, and its bench run times add up to 158 minutes. The
+clean-clone CI run of commit 185e999, with the same benches, took 51.3
+minutes on a slower host, over the 45 allowed, and its bench run times add up
+to 257 minutes (triangle 17.2 to 18.5 minutes a corner). The
 node-sum servo added 47 devices to the core, and the converter benches ran
 1.5 to 1.7 times as long as in the clean-clone CI run of commit 1f49dfd
 (triangle 10.3 to 10.8 minutes a corner against 6.0 to 6.2). The model bench
